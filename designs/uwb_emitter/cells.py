@@ -1,0 +1,33 @@
+"""Placement descriptions of the emitter's cells."""
+
+KIT = "ihp-sg13g2"
+
+
+def inverter(ports, nmos, pmos, nets=("A", "Y", "VDD", "VSS")):
+    fingers, w, l = nmos
+    entry = {
+        "name": "inv",
+        "primitive": "Inverter",
+        "nmos": {"fingers": fingers, "w": w, "l": l},
+        "pmos": dict(zip(("fingers", "w", "l"), pmos)),
+        "orientation": "R0",
+        "nets": dict(zip(("A", "Y", "VDD", "VSS"), nets)),
+    }
+    return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
+
+
+BLOCKS = {
+    # ring inverters 1 and 2: weak NMOS, strong PMOS
+    "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.5, 0.13), (2, 2.0, 0.13),
+                              nets=("A", "Y", "VCCA", "VSS")),
+    # ring inverter 3: long channels, stronger PMOS
+    "inv_ring_low": inverter(("A", "Y", "VCCA", "VSS"), (1, 1.0, 4.0), (2, 2.0, 4.0),
+                             nets=("A", "Y", "VCCA", "VSS")),
+    # output stage into the pad
+    "inv_out": inverter(("A", "OUT", "VCCB", "VSS"), (48, 1.0, 0.13), (8, 2.0, 0.13),
+                        nets=("A", "OUT", "VCCB", "VSS")),
+    # size sweep
+    "inv_x1": inverter(("A", "Y", "VDD", "VSS"), (1, 1.0, 0.13), (1, 2.0, 0.13)),
+    "inv_x4": inverter(("A", "Y", "VDD", "VSS"), (4, 1.0, 0.13), (4, 2.0, 0.13)),
+    "inv_x16": inverter(("A", "Y", "VDD", "VSS"), (16, 1.0, 0.13), (16, 2.0, 0.13)),
+}

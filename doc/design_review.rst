@@ -1,0 +1,125 @@
+Design review
+=============
+
+The emitter plan went through a design review before any design work.
+Reviewers who had no part in the plan were given only the requirements and
+the plan, worked concrete cases through it on kit devices and reported the
+faults they could show, and the plan was fixed afterwards. Figures for DR-1 to
+DR-10 come from their simulations with assumed sizes unless marked computed.
+SR-1 to SR-3 come from a second review, and their figures are all computed
+because nothing has been simulated for them yet.
+
+So far only the foundation exists. The inverter cells inv_ring_high,
+inv_ring_low and inv_out have been taken through DRC, LVS and extraction, and
+a switching-point bench prints each inverter's VM at tt. Every other cover
+below is marked (planned).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - At tt and 88 MHz node 1 stays above 0.6 V for 1.77 ns. A buffer on node 1 gives a
+       pulse over 1 ns and 17 to 20 pJ (computed), failing pulse_width and energy.
+     - The buffer regenerates node 3 and fires a one-shot whose 150 to 200 ps delay chain
+       sets the width. The hand model starts the long phase at node 4's real peak.
+     - pulse_width and energy at five corners, hand-model comparison at one point
+       (planned)
+   * - DR-2
+     - high
+     - At VCTRL = 0.03 V the operating point puts every ring node at its threshold, and a
+       transient sat there for 150 ns, leaving a mismatch sample without settled periods.
+     - Every bench sets node 4 to 0 V with ``.ic`` (no ``uic``), discards three periods
+       and measures over at least five.
+     - start-up of every bench, all 40 prf_spread samples oscillating (planned)
+   * - DR-3
+     - high
+     - With a strong NMOS inverter 3 switches at 0.43 V and M0's body effect adds 0.1 V.
+       PRF at VCTRL = 0 is 107 MHz at ss −40 °C, against 229 MHz with VM3 = 0.59 V.
+     - VM3 of at least 0.6 V with the stronger PMOS, inverters 1 and 2 near 0.8 V, body
+       effect in the hand model, 300 MHz aimed for at slow_cold.
+     - inv_ring_high, inv_ring_low and the switching-point bench (VM at tt). prf_high at
+       seven corners (tuning bench on vcro) and the hand model at each (planned)
+   * - DR-4
+     - high
+     - PRF moves 1.7 %/mV with M0's threshold and 1.9 %/mV with VM3 at 100 MHz. Devices
+       of 1 µm² give σ/mean of 4.7 to 5.0 %, and a 40-sample sigma scatters by 11 %.
+     - M0 and both devices of inverter 3 get at least 4 µm² each, for a design value of
+       2.5 % or less.
+     - inverter 3 area in inv_ring_low. M0 in vcro, prf_spread with 40 fixed-seed
+       samples and one draw with a fresh seed (planned)
+   * - DR-5
+     - high
+     - With SEL = 0 the first plan put VCTRL on TEST, where 1 MΩ against 10 kΩ moves PRF
+       by 2.2 % at tt and 3.6 % at ff 125 °C (computed), against the 1 % of test_pull.
+     - SEL = 0 parks TEST at VSS and gates the test buffer off. VCTRL never reaches a pad.
+     - test_pull at three corners (planned)
+   * - DR-6
+     - high
+     - With 10 µm clamp fingers the extracted emitter has about 590 devices at 3.9 s per
+       simulated ns. The whole run takes about 74 minutes on two cores, against 60.
+     - Tuning and mismatch benches run on the extracted vcro with its load. Clamp fingers
+       are about 50 µm and only pulse and spectrum use 1 ps.
+     - recorded time of the first whole run on two cores, CI's own limit (planned)
+   * - DR-7
+     - medium
+     - Node 4 stays between 0.55 and 0.78 V, so inverter 3 conducts all period and takes
+       0.51 to 0.65 pJ per pulse. That brings the total to 5.0 pJ at tt.
+     - Inverter 3 uses channels of about 4 µm. The energy budget binds at tt.
+     - 4 µm channel in inv_ring_low. energy at five corners, VCCA share printed
+       (planned)
+   * - DR-8
+     - medium
+     - 40 output fingers into 50 Ω give 528 mV at ss 125 °C, 503 mV with 2 Ω of strap and
+       477 mV with a static PMOS of one eighth strength.
+     - 48 fingers (584 mV with 2 Ω), a wide path from OUT to VSS, wire resistance in the
+       extraction and the output PMOS off during the pulse.
+     - 48 fingers in inv_out. amplitude at five corners, resistance extracted (planned)
+   * - DR-9
+     - medium
+     - Returning VCCB after a stop holds a 2,000 µm clamp on for 0.7 µs at 0.96 A. Two
+       clamps leaking 25 µA at ff 125 °C cost 0.6 pJ per pulse (computed).
+     - VCCB is static and emission stops through VCTRL. Leakage is held at tt and the fast
+       and hot corner is in the energy row.
+     - energy at fast_hot, clamp_leak at tt (planned)
+   * - DR-10
+     - medium
+     - The energy budget left out the test buffer at SEL = 1 (0.8 to 1.7 pJ per pulse) and
+       a static output PMOS (0.5 pJ).
+     - The energy bench runs at SEL = 0. The output PMOS is driven in antiphase.
+     - energy at five corners under the test conditions (planned)
+   * - SR-1
+     - high
+     - An AND one-shot's pulse ends with its input. With 0.1 to 0.2 V of overshoot at
+       0.5 V/ns node 3 is high for only 0.2 to 0.4 ns at 100 MHz (less at 10 MHz), against a
+       0.15 to 0.2 ns chain, so a runt at OUT could pass prf_low.
+     - A latching one-shot that its own delay resets, with width and amplitude held at OUT
+       at the 10 and 200 MHz settings too.
+     - project rows pulse_width_10mhz, pulse_width_200mhz, amplitude_10mhz and
+       amplitude_200mhz on the pulse bench (planned)
+   * - SR-2
+     - high
+     - The ideal 1.2 V termination supplies the 0.23 mA mean at slow_hot, so a 2 kΩ output
+       PMOS passes every row. Into an AC-coupled 50 Ω input OUT would idle 0.35 V low and
+       the depth fall to about 450 mV.
+     - The bench sets its termination voltage for zero mean current, as a coupling
+       capacitor does, and amplitude and energy are held there.
+     - amplitude and energy on the pulse bench with the zero-mean termination (planned)
+   * - SR-3
+     - high
+     - The benches assume an RF ground tip beside OUT, but there is no ground pad. Through
+       a 1 nH needle 13 mA switching in 50 ps gives 0.26 V of ground bounce.
+     - VSS pads beside OUT at the RF probe's pitch, strapped to the output NMOS source and
+       used as the bench's reference. This changes the architecture, so it gets the same
+       review as the plan.
+     - LVS of pad_rf and uwb_emitter with the new pads, amplitude and pulse_width
+       referenced at them (planned)
+
+Later changes to the architecture go through the same review, and their
+failing cases are added to this table.

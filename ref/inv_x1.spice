@@ -1,0 +1,5 @@
+* inv_x1: sweep inverter, 1 finger(s) each side
+.subckt inv_x1 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+.ends
