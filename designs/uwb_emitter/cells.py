@@ -18,13 +18,13 @@ def inverter(ports, nmos, pmos, nets=("A", "Y", "VDD", "VSS")):
 
 BLOCKS = {
     # ring inverters 1 and 2: weak NMOS, strong PMOS
-    "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.5, 0.13), (2, 2.0, 0.13),
+    "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.3, 0.13), (10, 3.0, 0.13),
                               nets=("A", "Y", "VCCA", "VSS")),
     # ring inverter 3: long channels, stronger PMOS
-    "inv_ring_low": inverter(("A", "Y", "VCCA", "VSS"), (1, 1.0, 4.0), (2, 2.0, 4.0),
+    "inv_ring_low": inverter(("A", "Y", "VCCA", "VSS"), (1, 1.0, 4.0), (7, 2.0, 4.0),
                              nets=("A", "Y", "VCCA", "VSS")),
     # output stage into the pad
-    "inv_out": inverter(("A", "OUT", "VCCB", "VSS"), (48, 1.0, 0.13), (8, 2.0, 0.13),
+    "inv_out": inverter(("A", "OUT", "VCCB", "VSS"), (48, 1.0, 0.13), (8, 1.0, 0.13),
                         nets=("A", "OUT", "VCCB", "VSS")),
     # size sweep
     "inv_x1": inverter(("A", "Y", "VDD", "VSS"), (1, 1.0, 0.13), (1, 2.0, 0.13)),

@@ -1,0 +1,7 @@
+* inv_ring_high, damaged: continuation
+.subckt inv_ring_high A Y VCCA VSS
+XMN Y A VSS VSS sg13_lv_nmos
+* klayout joins the next line to this comment, and w and l are lost
++ w=0.5u l=0.13u ng=1
+XMP Y A VCCA VCCA sg13_lv_pmos w=4u l=0.13u ng=2
+.ends

@@ -1,0 +1,34 @@
+# Viefold
+
+Viefold is a Python layout-primitive library and array compiler for the IHP SG13G2 kit. A block is written as a placement description in Python: rows of primitives, each with its fingers, W, L, orientation and nets. Every primitive is one record that draws its own layout with klayout.db and writes its own netlist lines, so a 48-finger buffer has a netlist that matches its geometry.
+
+Its first design is an impulse-radio UWB emitter after "A 65 nm CMOS Ultra-Low-Power Impulse Radio-Ultra-Wideband Emitter for Short-Range Indoor Localization" (Jazairli and Flandre, 2015). A current-starved ring oscillator sets the pulse repetition frequency, a fast-fall buffer fires the pulse, and an analog output pad with ESD diodes drives a 50 Ω load. Today the library draws multi-finger MOS devices and inverters, and the emitter's inverter cells pass DRC, LVS and extraction. The rest of the emitter is listed as open in `signoff/pending`.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python package, builds every GDS and netlist into `build/`, and runs the sign-off |
+| `make test` | installs the package with pytest, builds every view, runs the unit tests, compares each cell's netlist with its reference netlist, and runs the whole sign-off |
+
+`make test` is the test command, and CI (`.ci/run`) calls it. Nothing under `build/` is committed.
+
+## Tools
+
+The project needs these tools on the PATH: KLayout with its Python module, Magic, netgen, ngspice, Python 3.11, and `signoff`. The machine provides them with the SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`.
+
+`signoff` is the project's sign-off. `signoff run signoff/uwb_emitter.toml` runs the kit's KLayout DRC deck, LVS and parasitic extraction on every listed cell, simulates the benches on the extracted netlists at the specification's corners, and holds each figure against the locked specification in `signoff/uwb_emitter.limits.toml`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which holds every row, cell and fault that is not built or not met yet.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `viefold/` | kit data, primitive records, tiler, netlister, build command, netlist comparer |
+| `designs/uwb_emitter/` | placement descriptions of the emitter's cells |
+| `ref/` | reference netlists, written from the circuit apart from the records |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `doc/` | design notes and the design-review table |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
