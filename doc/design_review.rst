@@ -44,8 +44,9 @@ below is marked (planned).
        PRF at VCTRL = 0 is 107 MHz at ss −40 °C, against 229 MHz with VM3 = 0.59 V.
      - VM3 of at least 0.6 V with the stronger PMOS, inverters 1 and 2 near 0.8 V, body
        effect in the hand model, 300 MHz aimed for at slow_cold.
-     - inv_ring_high, inv_ring_low and the switching-point bench (VM at tt). prf_high at
-       seven corners (tuning bench on vcro) and the hand model at each (planned)
+     - inv_ring_high, inv_ring_low and the switching-point bench (VM3 of 0.640 V at tt and
+       0.611 V at slow_cold). prf_high at seven corners (tuning bench on vcro) and the
+       hand model at each (planned)
    * - DR-4
      - high
      - PRF moves 1.7 %/mV with M0's threshold and 1.9 %/mV with VM3 at 100 MHz. Devices
@@ -66,7 +67,8 @@ below is marked (planned).
        simulated ns. The whole run takes about 74 minutes on two cores, against 60.
      - Tuning and mismatch benches run on the extracted vcro with its load. Clamp fingers
        are about 50 µm and only pulse and spectrum use 1 ps.
-     - recorded time of the first whole run on two cores, CI's own limit (planned)
+     - the CI time on two cores in the CI note, renewed as blocks are added. The first
+       whole-emitter run on two cores (planned)
    * - DR-7
      - medium
      - Node 4 stays between 0.55 and 0.78 V, so inverter 3 conducts all period and takes

@@ -1,22 +1,4 @@
-"""Compare the netlister's SPICE output of a cell with its reference netlist.
-
-Both files are read with klayout's SPICE reader.  Calls to kit devices
-(``X... sg13_lv_nmos w=.. l=..``) become klayout devices, the named top
-circuit is flattened, parallel devices are combined, and klayout's
-NetlistComparer decides whether the two circuits are the same.  Port names
-are checked on top, since the comparer pairs pins by topology only.
-
-API::
-
-    result = compare_netlists(netlist_path, reference_path, cell)
-    result.ok, result.status, result.messages, result.exit_code
-
-CLI::
-
-    python3 -m viefold.netcompare NETLIST REFERENCE CELL
-
-exit status 0 on match, 1 on mismatch, 2 when an input can't be read.
-"""
+"""Netlister output against a cell's reference netlist, with klayout's comparer."""
 
 from __future__ import annotations
 
@@ -29,58 +11,50 @@ from typing import Callable
 
 import klayout.db as kdb
 
-# ---------------------------------------------------------------------------
-# Kit device table.  A kit device is an ``X`` call to a model that is never
-# defined in the files.  To add a device: give its model name a kind here,
-# and give the kind an entry in KINDS.
-
+# kit devices
 KIT_DEVICES: dict[str, str] = {
     "sg13_lv_nmos": "mos4",
     "sg13_lv_pmos": "mos4",
 }
 
-W_REL_TOL = 0.01   # W equal within 1 % (relative to the mean of both)
-L_REL_TOL = 0.005  # L equal within 0.5 %
+# klayout takes a relative tolerance against the mean of both values.
+W_REL_TOL = 0.01
+L_REL_TOL = 0.005
 
-_M = kdb.DeviceClassMOS4Transistor
+_MOS4 = kdb.DeviceClassMOS4Transistor
 
 
-def _mos4_params(p: dict[str, float]) -> dict[str, float]:
-    """SPICE parameters (SI units, upper-case names) -> klayout MOS4 (µm).
-
-    w is the total width over all ng fingers; m multiplies it.
-    """
-    return {"W": p["W"] * p.get("M", 1.0) * 1e6, "L": p["L"] * 1e6}
+def _mos4_params(values: dict[str, float]) -> dict[str, float]:
+    # w is the total width over all ng fingers, and m multiplies it.
+    return {"W": values["W"] * values.get("M", 1.0) * 1e6, "L": values["L"] * 1e6}
 
 
 def _mos4_compare() -> kdb.EqualDeviceParameters:
-    return (kdb.EqualDeviceParameters(_M.PARAM_W, 0.0, W_REL_TOL)
-            + kdb.EqualDeviceParameters(_M.PARAM_L, 0.0, L_REL_TOL))
+    return (kdb.EqualDeviceParameters(_MOS4.PARAM_W, 0.0, W_REL_TOL)
+            + kdb.EqualDeviceParameters(_MOS4.PARAM_L, 0.0, L_REL_TOL))
 
 
 @dataclasses.dataclass(frozen=True)
 class DeviceKind:
-    device_class: type            # klayout device class
-    terminals: int                # node count on the X line
-    required: tuple[str, ...]     # SPICE parameters that must be given
+    device_class: type
+    terminals: int
+    required: tuple[str, ...]
     params: Callable[[dict[str, float]], dict[str, float]]
     compare: Callable[[], kdb.EqualDeviceParameters]
-    swappable: tuple[tuple[str, ...], ...] = ()  # terminals the comparer may swap
+    swappable: tuple[tuple[str, ...], ...] = ()
 
 
 KINDS: dict[str, DeviceKind] = {
-    "mos4": DeviceKind(_M, 4, ("W", "L"), _mos4_params, _mos4_compare,
+    "mos4": DeviceKind(_MOS4, 4, ("W", "L"), _mos4_params, _mos4_compare,
                        swappable=(("S", "D"),)),
 }
 
 
-# ---------------------------------------------------------------------------
-# Result
-
+# result
 @dataclasses.dataclass
 class NetcompareResult:
     cell: str
-    status: str                   # "match", "mismatch" or "error"
+    status: str  # match, mismatch or error
     messages: list[str] = dataclasses.field(default_factory=list)
 
     @property
@@ -97,20 +71,17 @@ class NetcompareResult:
 
     def report(self) -> str:
         lines = [f"netcompare {self.cell}: {self.status}"]
-        lines += [f"  {m}" for m in self.messages]
+        lines += [f"  {message}" for message in self.messages]
         return "\n".join(lines)
 
 
 class NetcompareError(Exception):
-    """An input could not be read; never a pass."""
+    """An input could not be read."""
 
 
-# ---------------------------------------------------------------------------
-# Line check.  klayout's reader skips some lines with only a warning
-# ("Line ignored", unknown control statements) and reads "w=2uu" as 2u, so
-# every logical line is checked here first against the narrow netlist
-# convention: comments, .subckt/.ends/.end/.global, and X calls.
-
+# line check
+# Every logical line is checked before klayout reads the file, because its
+# reader takes "w=2uu" as 2u and skips unknown lines with only a warning.
 _NAME = r"[A-Za-z0-9_.:,!+$/&\\#\[\]|<>]+"
 _NAME_RE = re.compile(_NAME + r"\Z")
 _NUMBER_RE = re.compile(
@@ -127,55 +98,58 @@ class _Call:
 
 
 def _logical_lines(path: str, text: str):
-    """Return (line number, text) with '+' continuations joined."""
-    out: list[tuple[int, str]] = []
+    """(line number, text) pairs with '+' continuations joined."""
+    lines: list[tuple[int, str]] = []
     joinable = False
-    for no, raw in enumerate(text.splitlines(), 1):
-        s = raw.split(";", 1)[0].strip()       # ';' starts a comment
-        if s.startswith("+"):
-            # klayout would join it to a comment or blank line and drop it
+    for number, raw in enumerate(text.splitlines(), 1):
+        content = raw.split(";", 1)[0].strip()
+        if content.startswith("+"):
+            # A '+' after a comment or blank line is refused, because klayout
+            # would join it to that line and drop it.
             if not joinable:
-                raise NetcompareError(f"{path}, line {no}: '+' continues a comment "
+                raise NetcompareError(f"{path}, line {number}: '+' continues a comment "
                                       "or blank line")
-            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:])
-        elif not s or s.startswith("*"):
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + content[1:])
+        elif not content or content.startswith("*"):
             joinable = False
         else:
-            out.append((no, s))
+            lines.append((number, content))
             joinable = True
-    return out
+    return lines
 
 
 def _split(where: str, tokens: list[str]) -> tuple[list[str], dict[str, str]]:
-    """Split tokens into positional names, then name=value parameters."""
+    """Positional names, then name=value parameters."""
     names: list[str] = []
     params: dict[str, str] = {}
-    for tok in tokens:
-        m = _PARAM_RE.match(tok)
-        if m:
-            key = m.group(1).upper()
+    for token in tokens:
+        match = _PARAM_RE.match(token)
+        if match:
+            key = match.group(1).upper()
             if key in params:
-                raise NetcompareError(f"{where}: parameter {m.group(1)} given twice")
-            if not _NUMBER_RE.match(m.group(2)):
-                raise NetcompareError(f"{where}: not a number: {tok}")
-            params[key] = m.group(2)
+                raise NetcompareError(f"{where}: parameter {match.group(1)} given twice")
+            if not _NUMBER_RE.match(match.group(2)):
+                raise NetcompareError(f"{where}: not a number: {token}")
+            params[key] = match.group(2)
         elif params:
-            raise NetcompareError(f"{where}: '{tok}' after the parameters")
-        elif not _NAME_RE.match(tok):
-            raise NetcompareError(f"{where}: can't read '{tok}'")
+            raise NetcompareError(f"{where}: '{token}' after the parameters")
+        elif not _NAME_RE.match(token):
+            raise NetcompareError(f"{where}: can't read '{token}'")
         else:
-            names.append(tok)
+            names.append(token)
     return names, params
 
 
 def _check_lines(path: str, text: str) -> dict[str, list[str]]:
-    """Check every line; return {SUBCKT NAME: its .subckt parameter names}."""
+    """Parameter names of every .subckt, by upper-case subcircuit name."""
     subckts: dict[str, list[str]] = {}
     calls: list[_Call] = []
     current: str | None = None
     current_name = ""
-    for no, line in _logical_lines(path, text):
-        where = f"{path}, line {no}"
+
+    # statements
+    for number, line in _logical_lines(path, text):
+        where = f"{path}, line {number}"
         line = re.sub(r"\s*=\s*", "=", line)
         tokens = line.split()
         head = tokens[0].lower()
@@ -195,7 +169,8 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
             if current is None:
                 raise NetcompareError(f"{where}: .ends without .subckt")
             if len(tokens) > 2 or (len(tokens) == 2 and tokens[1].upper() != current):
-                raise NetcompareError(f"{where}: '{line}' does not close .subckt {current_name}")
+                raise NetcompareError(f"{where}: '{line}' does not close "
+                                      f".subckt {current_name}")
             current = None
         elif head == ".end":
             if len(tokens) > 1:
@@ -217,16 +192,18 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
     if current is not None:
         raise NetcompareError(f"{path}: .subckt {current_name} has no .ends")
 
+    # calls
     for call in calls:
-        kind = KIT_DEVICES.get(call.model.lower())
-        if kind is not None:
-            k = KINDS[kind]
-            if len(call.nodes) != k.terminals:
-                raise NetcompareError(f"{call.where}: {call.model} needs {k.terminals} "
+        kind_name = KIT_DEVICES.get(call.model.lower())
+        if kind_name is not None:
+            kind = KINDS[kind_name]
+            if len(call.nodes) != kind.terminals:
+                raise NetcompareError(f"{call.where}: {call.model} needs {kind.terminals} "
                                       f"nodes, got {len(call.nodes)}")
-            for p in k.required:
-                if p not in call.params:
-                    raise NetcompareError(f"{call.where}: {call.model} without {p.lower()}=")
+            for param in kind.required:
+                if param not in call.params:
+                    raise NetcompareError(f"{call.where}: {call.model} without "
+                                          f"{param.lower()}=")
         elif call.model.upper() in subckts:
             extra = set(call.params) - set(subckts[call.model.upper()])
             if extra:
@@ -238,9 +215,7 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
     return subckts
 
 
-# ---------------------------------------------------------------------------
-# Reading
-
+# reading
 class _KitDelegate(kdb.NetlistSpiceReaderDelegate):
     """Turns X calls to kit models into klayout devices."""
 
@@ -248,120 +223,130 @@ class _KitDelegate(kdb.NetlistSpiceReaderDelegate):
         return name.lower() in KIT_DEVICES
 
     def element(self, circuit, el, name, model, value, nets, params):
-        kind = KIT_DEVICES.get(model.lower()) if el == "X" else None
-        if kind is None:
+        kind_name = KIT_DEVICES.get(model.lower()) if el == "X" else None
+        if kind_name is None:
             self.error(f"element {el}{name} {model} is not a kit device")
-        k = KINDS[kind]
-        for p in k.required:
-            if not isinstance(params.get(p), float) or params[p] <= 0.0:
-                self.error(f"device X{name} {model}: missing or bad {p.lower()}=")
-        for p, v in params.items():
-            if not isinstance(v, float):
-                self.error(f"device X{name} {model}: {p.lower()}={v} is not a number")
+        kind = KINDS[kind_name]
+
+        # parameters and nodes
+        for param in kind.required:
+            if not isinstance(params.get(param), float) or params[param] <= 0.0:
+                self.error(f"device X{name} {model}: missing or bad {param.lower()}=")
+        for param, param_value in params.items():
+            if not isinstance(param_value, float):
+                self.error(f"device X{name} {model}: {param.lower()}={param_value} "
+                           "is not a number")
         if params.get("M", 1.0) <= 0.0:
             self.error(f"device X{name} {model}: m must be positive")
-        if len(nets) != k.terminals:
-            self.error(f"device X{name} {model}: needs {k.terminals} nodes")
+        if len(nets) != kind.terminals:
+            self.error(f"device X{name} {model}: needs {kind.terminals} nodes")
 
+        # device
         netlist = circuit.netlist()
         cls = netlist.device_class_by_name(model)
         if cls is None:
-            cls = k.device_class()
+            cls = kind.device_class()
             cls.name = model
             netlist.add(cls)
         device = circuit.create_device(cls, "X" + name)
-        for i, td in enumerate(cls.terminal_definitions()):
-            device.connect_terminal(td.id(), nets[i])
-        for p, v in k.params(params).items():
-            device.set_parameter(p, v)
+        for i, terminal in enumerate(cls.terminal_definitions()):
+            device.connect_terminal(terminal.id(), nets[i])
+        for param, param_value in kind.params(params).items():
+            device.set_parameter(param, param_value)
         return True
 
 
 def read_netlist(path: str, cell: str) -> kdb.Netlist:
-    """Read PATH; return a netlist holding only CELL, flat, parallel devices
-    combined.  Raises NetcompareError when anything can't be read."""
+    """Read CELL from PATH, flattened and with parallel devices combined.
+
+    Raises NetcompareError when anything can't be read.
+    """
     if not os.path.isfile(path):
         raise NetcompareError(f"{path}: no such file")
     try:
-        with open(path, encoding="utf-8") as f:
-            text = f.read()
-    except (OSError, UnicodeDecodeError) as e:
-        raise NetcompareError(f"{path}: can't read: {e}") from None
+        with open(path, encoding="utf-8") as file:
+            text = file.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetcompareError(f"{path}: can't read: {error}") from None
     subckts = _check_lines(path, text)
     if cell.upper() not in subckts:
         raise NetcompareError(f"{path}: no .subckt {cell}")
 
     netlist = kdb.Netlist()
-    delegate = _KitDelegate()
-    reader = kdb.NetlistSpiceReader(delegate)
+    reader = kdb.NetlistSpiceReader(_KitDelegate())
     try:
         netlist.read(path, reader)
-    except RuntimeError as e:
-        raise NetcompareError(f"{path}: {str(e).split(' in Netlist.read')[0]}") from None
+    except RuntimeError as error:
+        raise NetcompareError(f"{path}: {str(error).split(' in Netlist.read')[0]}") from None
 
+    # cell and its subcircuits only
     top = netlist.circuit_by_name(cell)
     if top is None:
         raise NetcompareError(f"{path}: no circuit {cell} after reading")
     keep = {top.name}
-    todo = [top]
-    while todo:
-        for child in todo.pop().each_child():
+    pending = [top]
+    while pending:
+        for child in pending.pop().each_child():
             if child.name not in keep:
                 keep.add(child.name)
-                todo.append(child)
-    for c in list(netlist.each_circuit_top_down()):
-        if c.name not in keep:
-            netlist.remove(c)
+                pending.append(child)
+    for circuit in list(netlist.each_circuit_top_down()):
+        if circuit.name not in keep:
+            netlist.remove(circuit)
+
     netlist.flatten()
     netlist.combine_devices()
     for cls in netlist.each_device_class():
-        kind = KIT_DEVICES.get(cls.name.lower())
-        if kind is not None:
-            cls.equal_parameters = KINDS[kind].compare()
+        kind_name = KIT_DEVICES.get(cls.name.lower())
+        if kind_name is not None:
+            cls.equal_parameters = KINDS[kind_name].compare()
     return netlist
 
 
-# ---------------------------------------------------------------------------
-# Comparing
-
-_S = kdb.NetlistCrossReference
+# comparing
+_Xref = kdb.NetlistCrossReference
 
 
-def _net_name(n) -> str:
-    return "-" if n is None else n.expanded_name()
+def _net_name(net) -> str:
+    return "-" if net is None else net.expanded_name()
 
 
-def _device_text(d: kdb.Device) -> str:
-    cls = d.device_class()
-    params = " ".join(f"{p.name}={d.parameter(p.id()):.6g}"
-                      for p in cls.parameter_definitions() if p.is_primary)
-    nets = " ".join(f"{t.name}={_net_name(d.net_for_terminal(t.id()))}"
-                    for t in cls.terminal_definitions())
-    return f"{d.expanded_name()} {cls.name} ({nets}; {params})"
+def _device_text(device: kdb.Device) -> str:
+    cls = device.device_class()
+    params = " ".join(f"{param.name}={device.parameter(param.id()):.6g}"
+                      for param in cls.parameter_definitions() if param.is_primary)
+    nets = " ".join(f"{terminal.name}={_net_name(device.net_for_terminal(terminal.id()))}"
+                    for terminal in cls.terminal_definitions())
+    return f"{device.expanded_name()} {cls.name} ({nets}; {params})"
 
 
-def _device_diff(xref, da: kdb.Device, db_: kdb.Device) -> str:
-    """What differs between two paired devices: parameters, and terminals
-    whose netlist net is paired with another reference net (terminals that
-    may be swapped, such as drain and source, are compared as a group)."""
-    cls = da.device_class()
+def _device_diff(xref, netlist_device: kdb.Device, reference_device: kdb.Device) -> str:
+    """Parameters and terminal nets that differ between two paired devices."""
+    cls = netlist_device.device_class()
     diffs = []
-    for p in cls.parameter_definitions():
-        va, vb = da.parameter(p.id()), db_.parameter(p.id())
-        if p.is_primary and va != vb:
-            diffs.append(f"{p.name} {va:.6g} vs {vb:.6g}")
+    for param in cls.parameter_definitions():
+        netlist_value = netlist_device.parameter(param.id())
+        reference_value = reference_device.parameter(param.id())
+        if param.is_primary and netlist_value != reference_value:
+            diffs.append(f"{param.name} {netlist_value:.6g} vs {reference_value:.6g}")
+
+    # Swappable terminals (drain and source) are compared as a group, because
+    # the comparer may pair them either way round.
     kind = KINDS[KIT_DEVICES[cls.name.lower()]]
     groups: dict[str, list] = {}
-    for t in cls.terminal_definitions():
-        key = next((g[0] for g in kind.swappable if t.name in g), t.name)
-        groups.setdefault(key, []).append(t)
-    for ts in groups.values():
-        nets_a = [da.net_for_terminal(t.id()) for t in ts]
-        paired = sorted(_net_name(xref.other_net_for(n) if n else None) for n in nets_a)
-        wanted = sorted(_net_name(db_.net_for_terminal(t.id())) for t in ts)
+    for terminal in cls.terminal_definitions():
+        key = next((group[0] for group in kind.swappable if terminal.name in group),
+                   terminal.name)
+        groups.setdefault(key, []).append(terminal)
+    for terminals in groups.values():
+        netlist_nets = [netlist_device.net_for_terminal(terminal.id()) for terminal in terminals]
+        paired = sorted(_net_name(xref.other_net_for(net) if net else None)
+                        for net in netlist_nets)
+        wanted = sorted(_net_name(reference_device.net_for_terminal(terminal.id()))
+                        for terminal in terminals)
         if paired != wanted:
-            names = "/".join(t.name for t in ts)
-            mine = ", ".join(sorted(_net_name(n) for n in nets_a))
+            names = "/".join(terminal.name for terminal in terminals)
+            mine = ", ".join(sorted(_net_name(net) for net in netlist_nets))
             diffs.append(f"{names} netlist {mine} (pairs with reference "
                          f"{', '.join(paired)}) vs reference {', '.join(wanted)}")
     return "; ".join(diffs) or "connections differ"
@@ -370,71 +355,75 @@ def _device_diff(xref, da: kdb.Device, db_: kdb.Device) -> str:
 def compare_netlists(netlist_path: str, reference_path: str, cell: str) -> NetcompareResult:
     """Compare CELL in the netlister output with CELL in the reference."""
     try:
-        a = read_netlist(netlist_path, cell)
-        b = read_netlist(reference_path, cell)
-    except NetcompareError as e:
-        return NetcompareResult(cell, "error", [str(e)])
+        netlist = read_netlist(netlist_path, cell)
+        reference = read_netlist(reference_path, cell)
+    except NetcompareError as error:
+        return NetcompareResult(cell, "error", [str(error)])
 
     xref = kdb.NetlistCrossReference()
-    same = kdb.NetlistComparer().compare(a, b, xref)
+    same = kdb.NetlistComparer().compare(netlist, reference, xref)
 
-    msgs: list[str] = []
-    # A device pair "matched with warning" has parameters out of tolerance;
-    # a net pair "matched with warning" was ambiguous, which is no fault.
-    bad = (_S.Mismatch, _S.NoMatch)
-    for cp in xref.each_circuit_pair():
-        for dp in xref.each_device_pair(cp):
-            if dp.status() not in bad + (_S.MatchWithWarning,):
+    # A device pair matched with warning is reported, because its parameters
+    # are out of tolerance. A net pair matched with warning was only ambiguous.
+    messages: list[str] = []
+    bad = (_Xref.Mismatch, _Xref.NoMatch)
+    for circuit_pair in xref.each_circuit_pair():
+        for device_pair in xref.each_device_pair(circuit_pair):
+            if device_pair.status() not in bad + (_Xref.MatchWithWarning,):
                 continue
-            if dp.second() is None:
-                msgs.append(f"device only in netlist: {_device_text(dp.first())}")
-            elif dp.first() is None:
-                msgs.append(f"device only in reference: {_device_text(dp.second())}")
+            first, second = device_pair.first(), device_pair.second()
+            if second is None:
+                messages.append(f"device only in netlist: {_device_text(first)}")
+            elif first is None:
+                messages.append(f"device only in reference: {_device_text(second)}")
             else:
-                msgs.append(f"device differs: netlist {dp.first().expanded_name()}"
-                            f" vs reference {dp.second().expanded_name()}"
-                            f" ({dp.first().device_class().name}):"
-                            f" {_device_diff(xref, dp.first(), dp.second())}")
-        for np_ in xref.each_net_pair(cp):
-            if np_.status() not in bad:
+                messages.append(f"device differs: netlist {first.expanded_name()}"
+                                f" vs reference {second.expanded_name()}"
+                                f" ({first.device_class().name}):"
+                                f" {_device_diff(xref, first, second)}")
+        for net_pair in xref.each_net_pair(circuit_pair):
+            if net_pair.status() not in bad:
                 continue
-            if np_.second() is None:
-                msgs.append(f"net only in netlist: {_net_name(np_.first())}")
-            elif np_.first() is None:
-                msgs.append(f"net only in reference: {_net_name(np_.second())}")
+            first, second = net_pair.first(), net_pair.second()
+            if second is None:
+                messages.append(f"net only in netlist: {_net_name(first)}")
+            elif first is None:
+                messages.append(f"net only in reference: {_net_name(second)}")
             else:
-                msgs.append(f"net differs: netlist {_net_name(np_.first())} paired with"
-                            f" reference {_net_name(np_.second())}, connections differ")
-    if not same and not msgs:
-        msgs.append("klayout's comparer reports a difference")
+                messages.append(f"net differs: netlist {_net_name(first)} paired with"
+                                f" reference {_net_name(second)}, connections differ")
+    if not same and not messages:
+        messages.append("klayout's comparer reports a difference")
 
-    # Port names: the comparer pairs pins by topology, so check by name.
-    top_a, top_b = a.circuit_by_name(cell), b.circuit_by_name(cell)
-    pins_a = {p.name(): p for p in top_a.each_pin()}
-    pins_b = {p.name(): p for p in top_b.each_pin()}
-    for name in sorted(set(pins_a) - set(pins_b)):
-        msgs.append(f"port only in netlist: {name}")
-    for name in sorted(set(pins_b) - set(pins_a)):
-        msgs.append(f"port only in reference: {name}")
-    for name in sorted(set(pins_a) & set(pins_b)):
-        net_a = top_a.net_for_pin(pins_a[name].id())
-        net_b = top_b.net_for_pin(pins_b[name].id())
-        other = xref.other_net_for(net_a) if net_a is not None else None
-        if other is None or net_b is None or other.name != net_b.name:
-            msgs.append(f"port {name}: netlist net {_net_name(net_a)} pairs with "
-                        f"reference net {_net_name(other)}, not {_net_name(net_b)}")
+    # Port names are checked apart, because the comparer pairs pins by topology.
+    top_netlist = netlist.circuit_by_name(cell)
+    top_reference = reference.circuit_by_name(cell)
+    pins_netlist = {pin.name(): pin for pin in top_netlist.each_pin()}
+    pins_reference = {pin.name(): pin for pin in top_reference.each_pin()}
+    for name in sorted(set(pins_netlist) - set(pins_reference)):
+        messages.append(f"port only in netlist: {name}")
+    for name in sorted(set(pins_reference) - set(pins_netlist)):
+        messages.append(f"port only in reference: {name}")
+    for name in sorted(set(pins_netlist) & set(pins_reference)):
+        netlist_net = top_netlist.net_for_pin(pins_netlist[name].id())
+        reference_net = top_reference.net_for_pin(pins_reference[name].id())
+        other = xref.other_net_for(netlist_net) if netlist_net is not None else None
+        if other is None or reference_net is None or other.name != reference_net.name:
+            messages.append(f"port {name}: netlist net {_net_name(netlist_net)} pairs with "
+                            f"reference net {_net_name(other)}, "
+                            f"not {_net_name(reference_net)}")
 
-    return NetcompareResult(cell, "mismatch" if msgs else "match", msgs)
+    return NetcompareResult(cell, "mismatch" if messages else "match", messages)
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(
+    parser = argparse.ArgumentParser(
         prog="python3 -m viefold.netcompare",
         description="Compare a cell's netlister SPICE output with its reference netlist.")
-    ap.add_argument("netlist", help="netlister output, e.g. build/netlist/CELL.spice")
-    ap.add_argument("reference", help="reference netlist, e.g. ref/CELL.spice")
-    ap.add_argument("cell", help="top cell name")
-    args = ap.parse_args(argv)
+    parser.add_argument("netlist", help="netlister output, e.g. build/netlist/CELL.spice")
+    parser.add_argument("reference", help="reference netlist, e.g. ref/CELL.spice")
+    parser.add_argument("cell", help="top cell name")
+    args = parser.parse_args(argv)
     result = compare_netlists(args.netlist, args.reference, args.cell)
     print(result.report(), file=sys.stderr if result.error else sys.stdout)
     return result.exit_code

@@ -16,6 +16,20 @@ def inverter(ports, nmos, pmos, nets=("A", "Y", "VDD", "VSS")):
     return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
 
 
+def transistor(kind, fingers, w, l):
+    entry = {
+        "name": "mos",
+        "primitive": "MosFingers",
+        "kind": kind,
+        "fingers": fingers,
+        "w": w,
+        "l": l,
+        "orientation": "R0",
+        "nets": {"D": "D", "G": "G", "S": "S", "B": "B"},
+    }
+    return {"kit": KIT, "ports": ["D", "G", "S", "B"], "rows": [[entry]]}
+
+
 BLOCKS = {
     # ring inverters 1 and 2: weak NMOS, strong PMOS
     "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.3, 0.13), (10, 3.0, 0.13),
@@ -30,4 +44,7 @@ BLOCKS = {
     "inv_x1": inverter(("A", "Y", "VDD", "VSS"), (1, 1.0, 0.13), (1, 2.0, 0.13)),
     "inv_x4": inverter(("A", "Y", "VDD", "VSS"), (4, 1.0, 0.13), (4, 2.0, 0.13)),
     "inv_x16": inverter(("A", "Y", "VDD", "VSS"), (16, 1.0, 0.13), (16, 2.0, 0.13)),
+    # lone devices with the body apart from the source
+    "nmos_f4": transistor("nmos", 4, 1.0, 0.13),
+    "pmos_f4": transistor("pmos", 4, 2.0, 0.13),
 }

@@ -52,3 +52,6 @@ The two agree within 7 mV (1.1 %), so a k ratio off by a factor of 2 (which move
 ## Open points for the oscillator
 
 During sizing, schematic-level runs outside the repository gave inverter 3 an input capacitance of 0.4 to 1.1 pF between 0.5 and 0.8 V (at 1 MHz, Miller part included), and a crossover current of 7.6 µA at VM. The plan expected about a microampere. Both bear on C1, the PRF at VCTRL = 0 and the VCCA share of the energy, and the oscillator issue must size them again on the extracted `vcro`.
+
+The output stage carries about 15 mA through its Metal2 drain strap and Metal1 source rail, both 0.3 µm wide along its 24 µm row. One extraction with wire resistance, run outside CI with the gate at 1.2 V and OUT through 50 Ω to 1.2 V at tt, put OUT at 0.450 V against 0.430 V for the reference netlist. The straps therefore cost about 20 mV of pulse depth, and the buffer issue should widen that path (DR-8).
+
