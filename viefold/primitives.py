@@ -166,8 +166,11 @@ class MosFingers:
         contact_y = bar_y0 + R["Cnt.d"]
         for dx in spread(bar_right - bar_left, R["Cnt.a"], CONTACT_PITCH, R["Cnt.d"]):
             add("Cont", bar_left + dx, contact_y, bar_left + dx + R["Cnt.a"], contact_y + R["Cnt.a"])
-        pins["G"] = add("Metal1", bar_left + R["Cnt.d"] - R["M1.c1"], contact_y,
-                        bar_right - R["Cnt.d"] + R["M1.c1"], contact_y + R["Cnt.a"])
+        strap_left = bar_left + R["Cnt.d"] - R["M1.c1"]
+        strap_right = bar_right - R["Cnt.d"] + R["M1.c1"]
+        # a lone finger's gate strap grows sideways to meet M1.d
+        grow = max(0.0, snap((R["M1.d"] / R["Cnt.a"] - (strap_right - strap_left)) / 2 + kit.GRID))
+        pins["G"] = add("Metal1", strap_left - grow, contact_y, strap_right + grow, contact_y + R["Cnt.a"])
 
         # source/drain contacts and stripes
         contact_rows = spread(w, R["Cnt.a"], CONTACT_PITCH, R["Cnt.c"])

@@ -47,4 +47,7 @@ BLOCKS = {
     # lone devices with the body apart from the source
     "nmos_f4": transistor("nmos", 4, 1.0, 0.13),
     "pmos_f4": transistor("pmos", 4, 2.0, 0.13),
+    # smallest contacted devices, whose gate strap alone must meet M1.d
+    "nmos_min": transistor("nmos", 1, 0.3, 0.13),
+    "pmos_min": transistor("pmos", 1, 0.3, 0.13),
 }

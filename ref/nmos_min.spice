@@ -1,0 +1,4 @@
+* nmos_min: one finger of the smallest contacted width
+.subckt nmos_min D G S B
+XM1 D G S B sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends
