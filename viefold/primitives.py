@@ -29,7 +29,6 @@ BAR_GAP = 0.12       # gate bar above active (Gat.d, and Cnt.e for its contacts)
 BAR = 0.30           # contact plus Cnt.d on both sides
 TAP = 0.30           # tap active: contact plus Cnt.c on both sides
 TAP_GAP = 0.36       # active to tap: poly end cap, pSD.j and pSD.c1
-STRAP = 0.30         # M2 drain strap height
 
 
 def fmt(value):
@@ -235,9 +234,6 @@ class MosFingers:
     def children(self):
         return []
 
-    def devices(self):
-        return [(self.model, self.fingers, snap(self.w * self.fingers), self.l)]
-
 
 @dataclass(frozen=True)
 class Inverter:
@@ -274,9 +270,6 @@ class Inverter:
         lower = MosFingers("nmos", *self.nmos, drain="Y", gate="A", source="VSS", body="VSS")
         upper = MosFingers("pmos", *self.pmos, drain="Y", gate="A", source="VDD", body="VDD", orientation="MX")
         return [lower, upper]
-
-    def devices(self):
-        return [device for child in self.children() for device in child.devices()]
 
     def frame(self):
         """Both devices, the PMOS placement and every pin box in the cell's frame."""
