@@ -6,9 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from viefold.netcompare import compare_netlists  # noqa: E402
+from viefold.netcompare import compare_netlists
 
 CASES = ROOT / "tests" / "cases" / "netcompare"
 # hierarchical, with the PMOS split into fingers
