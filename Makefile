@@ -1,34 +1,36 @@
-PYTHON ?= python3
+# every checkout builds and tests from its own source, through its own environment
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 DESIGN := designs/uwb_emitter/cells.py
 CONFIG := signoff/uwb_emitter.toml
-CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup test-setup views netlists check-netlists signoff test clean
+.PHONY: all setup test-setup views check-netlists signoff test clean
 
 all: views signoff
 
-setup: build/.setup
-build/.setup: pyproject.toml
+setup: $(VENV)/.setup
+$(VENV)/.setup: pyproject.toml
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --editable .
-	mkdir -p build && touch $@
+	touch $@
 
-test-setup: build/.test-setup
-build/.test-setup: pyproject.toml
+test-setup: $(VENV)/.test-setup
+$(VENV)/.test-setup: $(VENV)/.setup
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
-	mkdir -p build && touch $@ build/.setup
+	touch $@
 
 views: setup
 	$(PYTHON) -m viefold.build $(DESIGN) --out build
 
 check-netlists: views
-	@for cell in $(CELLS); do \
-	  $(PYTHON) -m viefold.netcompare build/netlist/$$cell.spice ref/$$cell.spice $$cell || exit 1; \
-	done
+	$(PYTHON) -m viefold.netcompare --config $(CONFIG) --netlists build/netlist --references ref
 
 signoff: views
 	signoff run $(CONFIG)
 
 test: test-setup views
+	@cd /tmp && $(abspath $(PYTHON)) -c 'import viefold; print("viefold imported from", viefold.__path__[0])'
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-netlists
 	signoff run $(CONFIG)

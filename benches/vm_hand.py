@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,66 +11,244 @@ from pathlib import Path
 
 import numpy as np
 
-DECK = Path(__file__).with_name("iv_ring_low.sp")
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = Path(__file__).with_name("iv_ring_low.sp")
+NETLIST = ROOT / "ref/inv_ring_low.spice"
+CELL = "inv_ring_low"
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+SWEEPS = ("n_lin.txt", "p_lin.txt", "n_sat.txt", "p_sat.txt")
 VDD = 1.2
-LINEAR_VDS = 0.05
+SETTLED = 1e-3
+ITERATIONS = 20
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?m?", re.IGNORECASE)
+
+
+class HandError(ValueError):
+    pass
+
+
+# reference netlist
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise HandError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1)
+
+
+def statements(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise HandError(f"continuation with nothing to continue: {raw.strip()}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def devices(lines, where):
+    """Sizes of the one NMOS and the one PMOS among the instance lines."""
+    found = {}
+    for line in lines:
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        if tokens[0][0].lower() not in "xm":
+            continue
+        models = [kind for kind, model in MODELS.items() if model in (token.lower() for token in tokens)]
+        if not models:
+            continue
+        kind = models[0]
+        if kind in found:
+            raise HandError(f"{where}: more than one {MODELS[kind]} device")
+        parameters = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+        unknown = sorted(set(parameters) - {"w", "l", "ng"})
+        if unknown:
+            raise HandError(f"{where}: {tokens[0]} has {', '.join(unknown)}, which the sweep deck would drop")
+        if "w" not in parameters or "l" not in parameters:
+            raise HandError(f"{where}: {tokens[0]} lacks w or l")
+        try:
+            size = {"w": spice_number(parameters["w"]), "l": spice_number(parameters["l"]),
+                    "ng": spice_number(parameters.get("ng", "1"))}
+        except HandError as error:
+            raise HandError(f"{where}: {tokens[0]}: {error}") from None
+        if not (1e-8 < size["w"] < 1e-3 and 1e-8 < size["l"] < 1e-3) or size["ng"] < 1 or size["ng"] != int(size["ng"]):
+            raise HandError(f"{where}: {tokens[0]} has an impossible size {size}")
+        size["ng"] = int(size["ng"])
+        found[kind] = size
+    for kind, model in MODELS.items():
+        if kind not in found:
+            raise HandError(f"{where}: no {model} device")
+    return found
+
+
+def read_sizes(path=NETLIST, cell=CELL):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise HandError(f"{path}: cannot read the reference netlist ({error.strerror})") from None
+    lines = statements(text)
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise HandError(f"{path}: expected one .subckt {cell}, found {len(starts)}")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return devices(body, f"{path}: {cell}")
+        body.append(line)
+    raise HandError(f"{path}: .subckt {cell} has no .ends")
+
+
+def render(sizes, template=TEMPLATE):
+    fields = {}
+    for kind, size in sizes.items():
+        fields[f"{kind}_w"] = f"{size['w'] * 1e6:.6g}u"
+        fields[f"{kind}_l"] = f"{size['l'] * 1e6:.6g}u"
+        fields[f"{kind}_ng"] = str(size["ng"])
+    return Path(template).read_text().format(**fields)
+
+
+# sweeps
 
 def sweep(path, pmos):
-    """Gate drive and drain current magnitude, ordered by drive."""
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] < 3 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: not an ngspice sweep of gate voltage and drain current")
-    gate, current = data[:, 1], np.abs(data[:, 2])
-    drive = VDD - gate if pmos else gate
+    """Gate drive, drain drive and drain current magnitude of one wrdata file."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise HandError(f"{path}: unreadable sweep ({error})") from None
+    except OSError as error:
+        raise HandError(f"{path}: cannot read the sweep ({error.strerror or error})") from None
+    if data.shape[1] != 3 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise HandError(f"{path}: not an ngspice sweep of gate voltage, drain voltage and current")
+    gate, drain, current = data.T
+    if pmos:
+        return VDD - gate, VDD - drain, np.abs(current)
+    return gate, drain, np.abs(current)
+
+
+def ordered(drive, current):
     order = np.argsort(drive)
     return drive[order], current[order]
 
 
-def threshold(drive, current, vds=LINEAR_VDS):
+def threshold(drive, current, vds):
     """Linear extrapolation at the largest gm, less half the drain voltage."""
+    drive, current = ordered(drive, current)
     gm = np.gradient(current, drive)
     peak = int(np.argmax(gm))
     return drive[peak] - current[peak] / gm[peak] - vds / 2
 
 
-def square_law_k(drive, current, bias):
-    """k = 2 (d sqrt(Id) / dV)^2 in saturation at the given drive."""
-    slope = np.interp(bias, drive, np.gradient(np.sqrt(current), drive))
+def linear_threshold(path, pmos):
+    drive, drain, current = sweep(path, pmos)
+    if np.ptp(drain) > 1e-9:
+        raise HandError(f"{path}: the linear sweep must hold one drain voltage")
+    return threshold(drive, current, drain[0])
+
+
+def square_law_k(drive, drain, current, bias):
+    """k = 2 (d sqrt(Id) / dV)^2 with gate and drain drive both at the bias."""
+    levels = np.unique(np.round(drain, 6))
+    if len(levels) < 2 or not levels[0] <= bias <= levels[-1]:
+        raise HandError(f"drive {bias:.4f} V lies outside the swept drain biases {levels[0]:.3f} to {levels[-1]:.3f} V")
+    upper = min(int(np.searchsorted(levels, bias)), len(levels) - 1)
+    lower = max(upper - 1, 0)
+    slopes = []
+    for level in (levels[lower], levels[upper]):
+        on_level = np.isclose(drain, level, atol=1e-6)
+        gate, amps = ordered(drive[on_level], current[on_level])
+        if len(gate) < 10 or not gate[0] <= bias <= gate[-1]:
+            raise HandError(f"the sweep at {level:.3f} V on the drain does not cover a drive of {bias:.4f} V")
+        slopes.append(np.interp(bias, gate, np.gradient(np.sqrt(amps), gate)))
+    # between drain levels
+    weight = 0.0 if upper == lower else (bias - levels[lower]) / (levels[upper] - levels[lower])
+    slope = slopes[0] + weight * (slopes[1] - slopes[0])
     return 2 * slope ** 2
 
+
+# switching point
 
 def switching_point(vtn, vtp, kn, kp, vdd=VDD):
     ratio = np.sqrt(kn / kp)
     return (vdd - vtp + vtn * ratio) / (1 + ratio)
 
 
-def hand_vm(folder, vm_bias):
-    figures = {}
-    for name, pmos, bias in (("n", False, vm_bias), ("p", True, VDD - vm_bias)):
-        figures[f"vt{name}"] = threshold(*sweep(Path(folder, f"{name}_lin.txt"), pmos))
-        figures[f"k{name}"] = square_law_k(*sweep(Path(folder, f"{name}_sat.txt"), pmos), bias)
-    figures["vm"] = switching_point(figures["vtn"], figures["vtp"], figures["kn"], figures["kp"])
-    return figures
+def settle(update, start, tolerance=SETTLED, limit=ITERATIONS):
+    """Feed each VM back as the next bias until it moves less than the tolerance."""
+    bias = start
+    for count in range(1, limit + 1):
+        vm = update(bias)
+        move = vm - bias
+        if abs(move) < tolerance:
+            return bias, vm, count
+        bias = vm
+    raise HandError(f"VM still moved {move * 1e3:+.2f} mV after {limit} iterations")
 
 
-def run(folder):
+def hand_vm(folder, limit=ITERATIONS):
+    folder = Path(folder)
+    vtn = linear_threshold(folder / "n_lin.txt", False)
+    vtp = linear_threshold(folder / "p_lin.txt", True)
+    n_sat = sweep(folder / "n_sat.txt", False)
+    p_sat = sweep(folder / "p_sat.txt", True)
+
+    def update(bias):
+        return switching_point(vtn, vtp, square_law_k(*n_sat, bias), square_law_k(*p_sat, VDD - bias))
+
+    bias, vm, count = settle(update, VDD / 2, limit=limit)
+    return {"vtn": vtn, "vtp": vtp, "kn": square_law_k(*n_sat, bias), "kp": square_law_k(*p_sat, VDD - bias),
+            "bias": bias, "vm": vm, "iterations": count}
+
+
+# ngspice
+
+def run(folder, sizes):
+    if "PDK_ROOT" not in os.environ:
+        raise HandError("PDK_ROOT is not set, so the kit's models cannot be found")
+    if shutil.which("ngspice") is None:
+        raise HandError("ngspice is not on the PATH")
+    folder = Path(folder)
     shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-    shutil.copy(DECK, folder)
+    (folder / TEMPLATE.name).write_text(render(sizes))
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment, check=True,
-                   stdout=subprocess.DEVNULL, timeout=300)
+    try:
+        result = subprocess.run(["ngspice", "-b", TEMPLATE.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise HandError("ngspice did not finish the sweeps within 300 s") from None
+    if result.returncode != 0:
+        raise HandError(f"ngspice exited with {result.returncode}: {result.stdout[-2000:]}{result.stderr[-2000:]}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bias", type=float, default=0.64, help="drain bias of the saturation sweeps, V")
+    parser.add_argument("--keep", type=Path, help="copy the written deck and its sweeps into this folder")
     args = parser.parse_args(argv)
-    with tempfile.TemporaryDirectory() as folder:
-        run(folder)
-        figures = hand_vm(folder, args.bias)
+
+    try:
+        sizes = read_sizes()
+        with tempfile.TemporaryDirectory() as folder:
+            run(folder, sizes)
+            figures = hand_vm(folder)
+            if args.keep:
+                args.keep.mkdir(parents=True, exist_ok=True)
+                for name in (TEMPLATE.name, *SWEEPS):
+                    shutil.copy(Path(folder, name), args.keep)
+    except HandError as error:
+        print(f"vm_hand: {error}", file=sys.stderr)
+        return 1
+
+    for kind, size in sizes.items():
+        print(f"{kind}: w = {size['w'] * 1e6:g} um, l = {size['l'] * 1e6:g} um, ng = {size['ng']}")
     print(f"vtn = {figures['vtn']:.4f} V, vtp = {figures['vtp']:.4f} V")
     print(f"kn = {figures['kn'] * 1e6:.1f} uA/V^2, kp = {figures['kp'] * 1e6:.1f} uA/V^2")
+    print(f"drains at {figures['bias']:.4f} V after {figures['iterations']} iterations")
     print(f"vm_hand = {figures['vm']:.4f} V")
     return 0
 

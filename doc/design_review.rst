@@ -7,12 +7,16 @@ the plan, worked concrete cases through it on kit devices and reported the
 faults they could show, and the plan was fixed afterwards. Figures for DR-1 to
 DR-10 come from their simulations with assumed sizes unless marked computed.
 SR-1 to SR-3 come from a second review, and their figures are all computed
-because nothing has been simulated for them yet.
+because nothing has been simulated for them yet. DR-11 to DR-14 come from a
+review of the changes that SR-1 to SR-3 brought, on stand-in circuits, and
+DR-15 and DR-16 from a review of a proposed oscillator change (M0's well on
+node 4), which the plan then turned down.
 
 So far only the foundation exists. The inverter cells inv_ring_high,
-inv_ring_low and inv_out have been taken through DRC, LVS and extraction, and
-a switching-point bench prints each inverter's VM at tt. Every other cover
-below is marked (planned).
+inv_ring_low and inv_out pass DRC, LVS and extraction, and the switching-point
+bench holds VM3 at 0.6 V or more at all seven corners as a row of the
+project's own. Every other cover below is marked (planned), and each planned
+part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +48,9 @@ below is marked (planned).
        PRF at VCTRL = 0 is 107 MHz at ss −40 °C, against 229 MHz with VM3 = 0.59 V.
      - VM3 of at least 0.6 V with the stronger PMOS, inverters 1 and 2 near 0.8 V, body
        effect in the hand model, 300 MHz aimed for at slow_cold.
-     - inv_ring_high, inv_ring_low and the switching-point bench (VM3 of 0.640 V at tt and
-       0.611 V at slow_cold). prf_high at seven corners (tuning bench on vcro) and the
-       hand model at each (planned)
+     - the project's row vm3 (VM of inv_ring_low at least 0.6 V) at all seven corners in
+       ``signoff run``. prf_high at seven corners (tuning bench on vcro) and the hand
+       model at each (planned)
    * - DR-4
      - high
      - PRF moves 1.7 %/mV with M0's threshold and 1.9 %/mV with VM3 at 100 MHz. Devices
@@ -118,10 +122,63 @@ below is marked (planned).
      - The benches assume an RF ground tip beside OUT, but there is no ground pad. Through
        a 1 nH needle 13 mA switching in 50 ps gives 0.26 V of ground bounce.
      - VSS pads beside OUT at the RF probe's pitch, strapped to the output NMOS source and
-       used as the bench's reference. This changes the architecture, so it gets the same
-       review as the plan.
+       used as the bench's reference. The review of the changes (DR-11 to DR-14) covered
+       this change of the architecture.
      - LVS of pad_rf and uwb_emitter with the new pads, amplitude and pulse_width
        referenced at them (planned)
+   * - DR-11
+     - high
+     - A termination set once to the mean of OUT still carries about half the mean current
+       (0.173 mA at tt). The supplies alone then read 2.64 pJ against 4.69 pJ from all
+       sources, so a 6.5 pJ design would read about 4.3 pJ and pass.
+     - The energy includes the termination's power. Its voltage comes from a secant on
+       the mean current, confirmed by a third run, and the bench fails when the residual
+       exceeds 2 % of the mean current at a 1.2 V termination.
+     - energy on the pulse bench, with the termination voltage and residual printed
+       (planned)
+   * - DR-12
+     - high
+     - The three ground pads form one pad net with no diode towards VCCB, so the smallest
+       perimeter of either polarity on a pad reads 0 µm.
+     - VSS gets dantenna arrays to VCCB and to VCCA, each of at least 116 µm and in a
+       guard ring. The ESD check names every pad net and fails one that lacks a polarity.
+     - esd_perimeter on uwb_emitter, with every pad net printed, and the halved-array
+       fault (planned)
+   * - DR-13
+     - high
+     - With one extracted device per finger the emitter has about 320 devices, and the
+       10 MHz rows need 800 ns a corner. At 1.87 s per simulated ns the benches alone
+       take about 97 CPU-minutes, 48 minutes on two cores.
+     - The 10 and 200 MHz rows and the termination search run on the core netlist with an
+       error-controlled step, compared once against 2 ps. The test path runs at 5 ps.
+       Device count and CI time are renewed after the first whole extraction.
+     - the CI time on two cores in the CI note, renewed with every bench (planned)
+   * - DR-14
+     - medium
+     - The planned latch fault (reset path cut) passes its rows. A pulse that follows a
+       200 ps node-3 input gave 189 ps and 746 mV at tt and 586 mV at ss 125 °C, and a
+       literally cut reset fails for another reason.
+     - A project row on pulse_buffer drives node 3 with a 100 ps pulse and holds the
+       amplitude limit (50 mV at ss 125 °C for a follower). The fault takes the reset from
+       node 3's falling edge.
+     - the short-input amplitude row and the latch fault (planned)
+   * - DR-15
+     - high
+     - With M0's well on node 4 the ring gives only runts or irregular intervals at
+       ss −40 °C from VCTRL 0.16 V up, and no steady PRF below 25.3 MHz. A counter of
+       node-3 crossings reported 57.5 MHz for a ring that repeated every 85.4 ns.
+     - M0's well stays on VCCA. The tuning bench steps the last decade by 5 mV or less at
+       every corner, counts only full swings of node 3, and fails when the regenerated
+       edges do not match full cycles of node 4.
+     - prf_low at seven corners on the tuning bench (planned)
+   * - DR-16
+     - high
+     - With the well on node 4 the ring chatters at 360 to 440 MHz at ss −40 °C between
+       VCTRL 0.22 and 0.27 V before it stops at 0.30 V, twice the rate the latch is timed
+       for.
+     - As DR-15, and the tuning bench holds a case at the stop voltage and just below it
+       that fails on any node-3 activity that is not a full cycle.
+     - the stop-voltage case of the tuning bench (planned)
 
 Later changes to the architecture go through the same review, and their
 failing cases are added to this table.

@@ -1,81 +1,97 @@
-"""Build GDS and netlists of every block in a placement description."""
+"""Build the GDS and netlist of every block in a placement description."""
 
 import argparse
 import importlib.util
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
-from viefold import kit
+from viefold.layout import draw
 from viefold.netlister import netlist
 from viefold.primitives import BuildError
-from viefold.tiler import place
+from viefold.tiler import tile
 
 
 def load(path):
-    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{path}: no such placement description")
+    spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.BLOCKS
+    try:
+        spec.loader.exec_module(module)
+    except Exception as error:
+        raise BuildError(f"{path}: {type(error).__name__}: {error}") from None
+    blocks = getattr(module, "BLOCKS", None)
+    if not isinstance(blocks, dict) or not blocks:
+        raise BuildError(f"{path}: BLOCKS must be a dict of at least one block")
+    return blocks
 
 
 def outputs(out, name):
     return Path(out, "gds", f"{name}.gds"), Path(out, "netlist", f"{name}.spice")
 
 
-def build(name, block, out):
-    """Write both views of one block, or neither."""
-    gds, spice = outputs(out, name)
-    for path in (gds, spice):
-        path.unlink(missing_ok=True)
-
-    layout = db.Layout()
-    layout.dbu = kit.DBU
-    place(layout, name, block)
-    text = netlist(name, block)
-
-    for path in (gds, spice):
-        path.parent.mkdir(parents=True, exist_ok=True)
-    staged = []
+def write(placed, out):
+    """Write both views of one placed block through temporary files."""
+    gds, spice = outputs(out, placed.name)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    gds_part = gds.with_name(gds.name + ".part")
+    spice_part = spice.with_name(spice.name + ".part")
     try:
-        for path, write in ((gds, lambda file: layout.write(file)), (spice, lambda file: Path(file).write_text(text))):
-            handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=path.suffix)
-            os.close(handle)
-            staged.append(temporary)
-            write(temporary)
-        for temporary, path in zip(staged, (gds, spice)):
-            os.replace(temporary, path)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        draw(placed).write(str(gds_part), options)
+        spice_part.write_text(netlist(placed))
+        os.replace(gds_part, gds)
+        os.replace(spice_part, spice)
     finally:
-        for temporary in staged:
-            Path(temporary).unlink(missing_ok=True)
+        gds_part.unlink(missing_ok=True)
+        spice_part.unlink(missing_ok=True)
     return gds, spice
+
+
+def build(blocks, out, names=None):
+    """Place every named block, then write them all, or write nothing and raise."""
+    names = list(blocks) if names is None else names
+    placed, errors = [], []
+    for name in names:
+        if name not in blocks:
+            errors.append(f"no block {name!r} in the description")
+            continue
+        try:
+            placed.append(tile(name, blocks[name]))
+        except BuildError as error:
+            errors.append(str(error))
+            # stale views of a refused block must not outlive it
+            if isinstance(name, str) and "/" not in name and "\\" not in name and name not in ("", ".", ".."):
+                for path in outputs(out, name):
+                    path.unlink(missing_ok=True)
+    if errors:
+        raise BuildError("\n".join(errors))
+    return [write(block, out) for block in placed]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("description")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--cell", action="append")
+    parser.add_argument("--cell", action="append", help="build only this block (repeatable)")
     args = parser.parse_args(argv)
-
-    blocks = load(args.description)
-    names = args.cell or list(blocks)
-    failed = False
-    for name in names:
-        if name not in blocks:
-            print(f"viefold: no block {name!r} in {args.description}", file=sys.stderr)
-            failed = True
-            continue
-        try:
-            gds, spice = build(name, blocks[name], args.out)
-            print(f"built {gds} {spice}")
-        except (BuildError, kit.KitError) as error:
-            print(f"viefold: {error}", file=sys.stderr)
-            failed = True
-    return 1 if failed else 0
+    try:
+        blocks = load(args.description)
+        written = build(blocks, args.out, args.cell)
+    except BuildError as error:
+        for line in str(error).splitlines():
+            print(f"viefold: {line}", file=sys.stderr)
+        print("viefold: nothing written", file=sys.stderr)
+        return 1
+    for gds, spice in written:
+        print(f"built {gds} {spice}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,81 +1,50 @@
-"""SG13G2 layers and the rule values the primitives draw to."""
+"""Kits: layers, rule values and device limits, looked up by the name a description gives."""
 
-NAME = "ihp-sg13g2"
-
-# GDS layer, datatype
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "NWell": (31, 0),
-}
-
-# Values in um, named as in the kit's KLayout DRC deck
-RULES = {
-    "Act.a": 0.15,
-    "Act.b": 0.21,
-    "Act.c": 0.23,
-    "Gat.a": 0.13,
-    "Gat.b": 0.18,
-    "Gat.c": 0.18,
-    "Gat.d": 0.07,
-    "Cnt.a": 0.16,
-    "Cnt.b": 0.18,
-    "Cnt.c": 0.07,
-    "Cnt.d": 0.07,
-    "Cnt.e": 0.14,
-    "Cnt.f": 0.11,
-    "M1.a": 0.16,
-    "M1.b": 0.18,
-    "M1.c1": 0.05,
-    "M1.d": 0.09,
-    "V1.a": 0.19,
-    "V1.b": 0.22,
-    "V1.c": 0.01,
-    "V1.c1": 0.05,
-    "M2.a": 0.20,
-    "M2.b": 0.21,
-    "M2.c1": 0.05,
-    "M2.d": 0.144,
-    "pSD.c": 0.18,
-    "pSD.c1": 0.03,
-    "pSD.d": 0.18,
-    "pSD.d1": 0.03,
-    "pSD.i": 0.30,
-    "pSD.j": 0.30,
-    "NW.c": 0.31,
-    "NW.d": 0.31,
-    "NW.e": 0.24,
-    "NW.f": 0.24,
-}
-
-GRID = 0.005
-DBU = 0.001
-
-# Thin-oxide MOS models and their smallest drawn sizes
-MOS = {
-    "nmos": {"model": "sg13_lv_nmos", "w_min": 0.15, "l_min": 0.13},
-    "pmos": {"model": "sg13_lv_pmos", "w_min": 0.15, "l_min": 0.13},
-}
+import importlib
+import math
+from dataclasses import dataclass
 
 
 class KitError(ValueError):
     pass
 
 
-def require(name):
-    if name != NAME:
-        raise KitError(f"kit {name!r} is not supported; Viefold draws for {NAME}")
-    return NAME
+# kit name to the module that defines its KIT
+KITS = {
+    "ihp-sg13g2": "viefold.kits.ihp_sg13g2",
+}
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 6)
+@dataclass(frozen=True, eq=False)
+class Kit:
+    name: str
+    layers: dict
+    rules: dict
+    mos: dict
+    grid: float
+    dbu: float
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise KitError(f"kit {self.name} has no layer {name!r}")
+        return self.layers[name]
+
+    def rule(self, name):
+        if name not in self.rules:
+            raise KitError(f"kit {self.name} has no rule {name!r}")
+        return self.rules[name]
+
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 6)
+
+    def snap_up(self, value):
+        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
+
+    def on_grid(self, value):
+        return abs(self.snap(value) - value) < 1e-9
+
+
+def load(name):
+    if not isinstance(name, str) or name not in KITS:
+        raise KitError(f"kit {name!r} is not supported; Viefold draws for {', '.join(sorted(KITS))}")
+    return importlib.import_module(KITS[name]).KIT

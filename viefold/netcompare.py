@@ -3,19 +3,20 @@
 from __future__ import annotations
 
 import argparse
+import collections
 import dataclasses
 import os
 import re
 import sys
-from typing import Callable
+import tomllib
 
 import klayout.db as kdb
 
 # kit devices
-KIT_DEVICES: dict[str, str] = {
-    "sg13_lv_nmos": "mos4",
-    "sg13_lv_pmos": "mos4",
-}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS_NODES = 4
+MOS_REQUIRED = ("W", "L")
+MOS_SWAPPABLE = ("S", "D")
 
 # klayout takes a relative tolerance against the mean of both values.
 W_REL_TOL = 0.01
@@ -24,30 +25,14 @@ L_REL_TOL = 0.005
 _MOS4 = kdb.DeviceClassMOS4Transistor
 
 
-def _mos4_params(values: dict[str, float]) -> dict[str, float]:
+def _mos_params(values: dict[str, float]) -> dict[str, float]:
     # w is the total width over all ng fingers, and m multiplies it.
     return {"W": values["W"] * values.get("M", 1.0) * 1e6, "L": values["L"] * 1e6}
 
 
-def _mos4_compare() -> kdb.EqualDeviceParameters:
+def _mos_tolerances() -> kdb.EqualDeviceParameters:
     return (kdb.EqualDeviceParameters(_MOS4.PARAM_W, 0.0, W_REL_TOL)
             + kdb.EqualDeviceParameters(_MOS4.PARAM_L, 0.0, L_REL_TOL))
-
-
-@dataclasses.dataclass(frozen=True)
-class DeviceKind:
-    device_class: type
-    terminals: int
-    required: tuple[str, ...]
-    params: Callable[[dict[str, float]], dict[str, float]]
-    compare: Callable[[], kdb.EqualDeviceParameters]
-    swappable: tuple[tuple[str, ...], ...] = ()
-
-
-KINDS: dict[str, DeviceKind] = {
-    "mos4": DeviceKind(_MOS4, 4, ("W", "L"), _mos4_params, _mos4_compare,
-                       swappable=(("S", "D"),)),
-}
 
 
 # result
@@ -160,7 +145,7 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
             if not names:
                 raise NetcompareError(f"{where}: .subckt without a name")
             current, current_name = names[0].upper(), names[0]
-            if current.lower() in KIT_DEVICES:
+            if current.lower() in MOS_MODELS:
                 raise NetcompareError(f"{where}: defines the kit device {names[0]}")
             if current in subckts:
                 raise NetcompareError(f"{where}: .subckt {names[0]} defined twice")
@@ -194,13 +179,11 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
 
     # calls
     for call in calls:
-        kind_name = KIT_DEVICES.get(call.model.lower())
-        if kind_name is not None:
-            kind = KINDS[kind_name]
-            if len(call.nodes) != kind.terminals:
-                raise NetcompareError(f"{call.where}: {call.model} needs {kind.terminals} "
+        if call.model.lower() in MOS_MODELS:
+            if len(call.nodes) != MOS_NODES:
+                raise NetcompareError(f"{call.where}: {call.model} needs {MOS_NODES} "
                                       f"nodes, got {len(call.nodes)}")
-            for param in kind.required:
+            for param in MOS_REQUIRED:
                 if param not in call.params:
                     raise NetcompareError(f"{call.where}: {call.model} without "
                                           f"{param.lower()}=")
@@ -220,16 +203,14 @@ class _KitDelegate(kdb.NetlistSpiceReaderDelegate):
     """Turns X calls to kit models into klayout devices."""
 
     def wants_subcircuit(self, name):
-        return name.lower() in KIT_DEVICES
+        return name.lower() in MOS_MODELS
 
     def element(self, circuit, el, name, model, value, nets, params):
-        kind_name = KIT_DEVICES.get(model.lower()) if el == "X" else None
-        if kind_name is None:
+        if el != "X" or model.lower() not in MOS_MODELS:
             self.error(f"element {el}{name} {model} is not a kit device")
-        kind = KINDS[kind_name]
 
         # parameters and nodes
-        for param in kind.required:
+        for param in MOS_REQUIRED:
             if not isinstance(params.get(param), float) or params[param] <= 0.0:
                 self.error(f"device X{name} {model}: missing or bad {param.lower()}=")
         for param, param_value in params.items():
@@ -238,20 +219,20 @@ class _KitDelegate(kdb.NetlistSpiceReaderDelegate):
                            "is not a number")
         if params.get("M", 1.0) <= 0.0:
             self.error(f"device X{name} {model}: m must be positive")
-        if len(nets) != kind.terminals:
-            self.error(f"device X{name} {model}: needs {kind.terminals} nodes")
+        if len(nets) != MOS_NODES:
+            self.error(f"device X{name} {model}: needs {MOS_NODES} nodes")
 
         # device
         netlist = circuit.netlist()
         cls = netlist.device_class_by_name(model)
         if cls is None:
-            cls = kind.device_class()
+            cls = _MOS4()
             cls.name = model
             netlist.add(cls)
         device = circuit.create_device(cls, "X" + name)
         for i, terminal in enumerate(cls.terminal_definitions()):
             device.connect_terminal(terminal.id(), nets[i])
-        for param, param_value in kind.params(params).items():
+        for param, param_value in _mos_params(params).items():
             device.set_parameter(param, param_value)
         return True
 
@@ -297,9 +278,8 @@ def read_netlist(path: str, cell: str) -> kdb.Netlist:
     netlist.flatten()
     netlist.combine_devices()
     for cls in netlist.each_device_class():
-        kind_name = KIT_DEVICES.get(cls.name.lower())
-        if kind_name is not None:
-            cls.equal_parameters = KINDS[kind_name].compare()
+        if cls.name.lower() in MOS_MODELS:
+            cls.equal_parameters = _mos_tolerances()
     return netlist
 
 
@@ -332,11 +312,9 @@ def _device_diff(xref, netlist_device: kdb.Device, reference_device: kdb.Device)
 
     # Swappable terminals (drain and source) are compared as a group, because
     # the comparer may pair them either way round.
-    kind = KINDS[KIT_DEVICES[cls.name.lower()]]
     groups: dict[str, list] = {}
     for terminal in cls.terminal_definitions():
-        key = next((group[0] for group in kind.swappable if terminal.name in group),
-                   terminal.name)
+        key = MOS_SWAPPABLE[0] if terminal.name in MOS_SWAPPABLE else terminal.name
         groups.setdefault(key, []).append(terminal)
     for terminals in groups.values():
         netlist_nets = [netlist_device.net_for_terminal(terminal.id()) for terminal in terminals]
@@ -416,15 +394,146 @@ def compare_netlists(netlist_path: str, reference_path: str, cell: str) -> Netco
     return NetcompareResult(cell, "mismatch" if messages else "match", messages)
 
 
+# cell list
+_CELL_RE = re.compile(r"\w[\w.-]*\Z")
+
+
+def _config_files(path: str):
+    """(path, table) of the configuration and of every file that it includes."""
+    pending, seen = [(path, "")], set()
+    while pending:
+        current, parent = pending.pop(0)
+        if os.path.realpath(current) in seen:
+            continue
+        seen.add(os.path.realpath(current))
+        where = f"{current} (included by {parent})" if parent else current
+        try:
+            with open(current, "rb") as file:
+                config = tomllib.load(file)
+        except FileNotFoundError:
+            raise NetcompareError(f"{where}: no such file") from None
+        except (OSError, ValueError) as error:
+            raise NetcompareError(f"{where}: can't read: {error}") from None
+        yield current, config
+
+        # Included paths are taken from the project's root (the working
+        # folder), as signoff takes them.
+        include = config.get("include", [])
+        include = [include] if isinstance(include, str) else include
+        if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
+            raise NetcompareError(f"{current}: include must be a path or a list of paths")
+        pending += [(name, current) for name in include]
+
+
+def configured_cells(config_path: str) -> list[str]:
+    """[library] cells, then every [[cell]] with a layout, in the configuration's order.
+
+    Raises NetcompareError when the configuration can't be read or names no cell.
+    """
+    listed: list[str] = []
+    entries: dict[str, dict] = {}
+    layout = None
+    for path, config in _config_files(config_path):
+        library = config.get("library", {})
+        if not isinstance(library, dict):
+            raise NetcompareError(f"{path}: library must be a table")
+
+        # signoff reads a lone string as a list of one
+        cells = library.get("cells", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+            raise NetcompareError(f"{path}: [library] cells must be a list of cell names")
+        listed += cells
+
+        if "layout" in library:
+            if layout is not None and library["layout"] != layout:
+                raise NetcompareError(f"{path}: [library] layout is set twice")
+            layout = library["layout"]
+
+        # cell entries
+        cell_entries = config.get("cell", [])
+        if not isinstance(cell_entries, list) or not all(isinstance(entry, dict)
+                                                         for entry in cell_entries):
+            raise NetcompareError(f"{path}: cell must be an array of tables, [[cell]]")
+        for entry in cell_entries:
+            name = entry.get("name")
+            if not isinstance(name, str) or not name:
+                raise NetcompareError(f"{path}: a [[cell]] needs a name")
+            entries.setdefault(name, {}).update(entry)
+
+    # An empty layout takes the [library] default away, as in signoff.
+    for name, entry in entries.items():
+        cell_layout = entry.get("layout", layout)
+        if cell_layout not in (None, ""):
+            if not isinstance(cell_layout, str):
+                raise NetcompareError(f"{config_path}: layout of {name} must be a path")
+            listed.append(name)
+
+    cells = list(dict.fromkeys(listed))
+    if not cells:
+        raise NetcompareError(f"{config_path}: no cell to compare ([library] cells is "
+                              "missing or empty, and no [[cell]] has a layout)")
+    for cell in cells:
+        if not _CELL_RE.match(cell):
+            raise NetcompareError(f"{config_path}: can't use the cell name {cell!r}")
+    return cells
+
+
+# every cell
+def check_cells(config_path: str, netlists: str = "build/netlist",
+                references: str = "ref") -> int:
+    """Compare every configured cell, print a line for each and then the counts.
+
+    Returns the worst exit code of all cells, or 2 when the configuration can't be used.
+    """
+    try:
+        cells = configured_cells(config_path)
+    except NetcompareError as error:
+        print(f"netcompare: {error}", file=sys.stderr)
+        return 2
+
+    results = []
+    for cell in cells:
+        result = compare_netlists(os.path.join(netlists, f"{cell}.spice"),
+                                  os.path.join(references, f"{cell}.spice"), cell)
+        print(result.report(), flush=True)
+        results.append(result)
+
+    counts = collections.Counter(result.status for result in results)
+    print(f"netcompare: {len(results)} cells, {counts['match']} match, "
+          f"{counts['mismatch']} mismatch, {counts['error']} error")
+    return max(result.exit_code for result in results)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m viefold.netcompare",
-        description="Compare a cell's netlister SPICE output with its reference netlist.")
-    parser.add_argument("netlist", help="netlister output, e.g. build/netlist/CELL.spice")
-    parser.add_argument("reference", help="reference netlist, e.g. ref/CELL.spice")
-    parser.add_argument("cell", help="top cell name")
+        usage="%(prog)s NETLIST REFERENCE CELL\n"
+              "       %(prog)s --config CONFIG [--netlists DIR] [--references DIR]",
+        description="Compare a cell's netlister SPICE output with its reference netlist, "
+                    "or every cell of a sign-off configuration.")
+    parser.add_argument("pair", nargs="*", metavar="NETLIST REFERENCE CELL",
+                        help="netlister output, reference netlist and top cell name "
+                             "(e.g. build/netlist/inv_x1.spice ref/inv_x1.spice inv_x1)")
+    parser.add_argument("--config", help="sign-off configuration whose [library] cells "
+                                         "and [[cell]] entries with a layout are compared")
+    parser.add_argument("--netlists", metavar="DIR",
+                        help="folder of netlister output (default build/netlist)")
+    parser.add_argument("--references", metavar="DIR",
+                        help="folder of reference netlists (default ref)")
     args = parser.parse_args(argv)
-    result = compare_netlists(args.netlist, args.reference, args.cell)
+
+    if args.config is not None:
+        if args.pair:
+            parser.error("--config takes no NETLIST REFERENCE CELL")
+        return check_cells(args.config, args.netlists or "build/netlist",
+                           args.references or "ref")
+    if args.netlists is not None or args.references is not None:
+        parser.error("--netlists and --references need --config")
+    if len(args.pair) != 3:
+        parser.error("give NETLIST REFERENCE CELL, or --config CONFIG")
+
+    result = compare_netlists(*args.pair)
     print(result.report(), file=sys.stderr if result.error else sys.stdout)
     return result.exit_code
 

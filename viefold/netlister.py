@@ -1,6 +1,4 @@
-"""Hierarchical SPICE from the same records that draw the layout."""
-
-from viefold.tiler import records
+"""Hierarchical SPICE of a placed block, from the same records that draw its layout."""
 
 
 def definitions(record, seen):
@@ -13,17 +11,15 @@ def definitions(record, seen):
     return lines
 
 
-def netlist(name, block):
-    rows = records(name, block)
-    lines = [f"* {name}, written by the Viefold netlister from its placement description", ""]
+def netlist(placed):
+    lines = [f"* {placed.name}, written by the Viefold netlister from its placement description", ""]
     seen = set()
-    for row in rows:
-        for _, record in row:
-            lines += definitions(record, seen)
+    for placement in placed.placements:
+        lines += definitions(placement.record, seen)
 
-    lines.append(f".subckt {name} {' '.join(block['ports'])}")
-    for row in rows:
-        for entry, record in row:
-            lines.append(f"X{entry} {' '.join(record.nets)} {record.cell_name}")
+    lines.append(f".subckt {placed.name} {' '.join(placed.ports)}")
+    for placement in placed.placements:
+        record = placement.record
+        lines.append(f"X{placement.entry} {' '.join(record.connections)} {record.cell_name}")
     lines += [".ends", ""]
     return "\n".join(lines)

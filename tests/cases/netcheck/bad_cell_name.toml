@@ -1,0 +1,2 @@
+[library]
+cells = ["inv_ring_high", "../two_inv"]

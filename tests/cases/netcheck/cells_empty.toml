@@ -1,0 +1,3 @@
+[library]
+cells = []
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,2 @@
+[library]
+cells = ["two_inv", "inv_ring_high"]

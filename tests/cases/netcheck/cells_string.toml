@@ -1,0 +1,3 @@
+# a lone string is a list of one
+[library]
+cells = "two_inv"

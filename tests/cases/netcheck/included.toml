@@ -1,0 +1,3 @@
+[[cell]]
+name = "two_inv"
+layout = "build/gds/two_inv.gds"

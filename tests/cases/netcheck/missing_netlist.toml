@@ -1,0 +1,2 @@
+[library]
+cells = ["inv_ring_high", "only_reference"]

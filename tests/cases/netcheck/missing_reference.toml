@@ -1,0 +1,2 @@
+[library]
+cells = ["only_netlist", "inv_ring_high"]

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[bench]]
+name = "vm"
+deck = "benches/vm.sp"

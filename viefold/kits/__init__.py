@@ -1,0 +1,1 @@
+"""One module for each kit, each defining KIT."""

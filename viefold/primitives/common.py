@@ -1,0 +1,67 @@
+"""What every primitive shares: the error type, value checks, cut rows and a box painter."""
+
+import math
+
+import klayout.db as db
+
+
+class BuildError(ValueError):
+    pass
+
+
+ORIENTATIONS = {
+    "R0": db.DTrans.R0,
+    "R180": db.DTrans.R180,
+    "MX": db.DTrans.M0,
+    "MY": db.DTrans.M90,
+}
+
+
+def fmt(value):
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def count(name, value):
+    # bool is an int in Python, and True would read as one finger
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise BuildError(f"{name} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def length(kit, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise BuildError(f"{name} must be a number in um, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise BuildError(f"{name} must be a positive size in um, not {value!r}")
+    if not kit.on_grid(value):
+        raise BuildError(f"{name} = {value} um is off the {kit.grid} um grid")
+    return value
+
+
+def orientation(value):
+    if value not in ORIENTATIONS:
+        raise BuildError(f"unknown orientation {value!r}; use one of {', '.join(ORIENTATIONS)}")
+    return value
+
+
+def spread(kit, span, size, pitch, margin):
+    """Offsets of as many cuts as fit in a span, centred."""
+    number = int(math.floor((span - 2 * margin - size) / pitch + 1e-9)) + 1
+    if number < 1:
+        return []
+    used = size + (number - 1) * pitch
+    start = kit.snap((span - used) / 2)
+    return [kit.snap(start + index * pitch) for index in range(number)]
+
+
+class Painter:
+    def __init__(self, kit, layout, cell):
+        self.kit, self.layout, self.cell = kit, layout, cell
+
+    def box(self, layer, box):
+        index = self.layout.layer(*self.kit.layer(layer))
+        self.cell.shapes(index).insert(box)

@@ -1,0 +1,52 @@
+# The library
+
+A block starts as a placement description: a Python file whose `BLOCKS` dict maps each block name to its kit, its ports, its inner nets and its rows of entries. Each entry names a primitive, its sizes, its orientation and the net on each of the primitive's roles. `python3 -m viefold.build DESCRIPTION --out build` turns every block into `build/gds/NAME.gds` and `build/netlist/NAME.spice`.
+
+## From description to views
+
+The build runs in two passes so that a bad description leaves nothing behind.
+
+1. The tiler (`viefold.tiler.tile`) reads one block. It looks the kit up by the description's `kit` key, checks every name, size and net, builds one record for each entry and places the rows bottom to top, entries left to right, with the kit's NW.b1 well spacing between neighbours. It returns a `PlacedBlock`: each record with its transformation, every pin in the block's frame, the net map (net to entry and role) and the outline.
+2. Only when every requested block has been placed does the build write anything. The layout writer (`viefold.layout`) and the netlister (`viefold.netlister`) read the same `PlacedBlock`, so the GDS and the SPICE come from one reading of the description. The router, the LEF writer and the guard-ring check will read it too.
+
+Each view is written to a `.part` file first and renamed once it is complete. A block that is refused also loses any views left from an earlier build, so a stale GDS is never signed off by mistake.
+
+## Records and kits
+
+Every primitive is a frozen dataclass that holds its kit, its sizes, its nets (in the order of its `ROLES`) and its orientation. The same record draws its cell into a `klayout.db.Layout` and writes its subcircuit. A primitive declares its roles and size keys once, on its class, and `viefold.primitives.PRIMITIVES` registers it under its class name.
+
+| Primitive | Roles | Size keys |
+|---|---|---|
+| `MosFingers` | D, G, S, B | kind (nmos or pmos), fingers, w, l |
+| `Inverter` | A, Y, VDD, VSS | nmos and pmos, each with fingers, w and l |
+
+Rule values, layers and device limits reach the records only through the `Kit` object that the tiler passes in. The SG13G2 tables live in `viefold/kits/ihp_sg13g2.py`, named as in the kit's KLayout DRC deck, and a test compares each value with the deck's own rule files. A second kit is a new file in `viefold/kits/` and one line in `viefold.kit.KITS`.
+
+The finger layout is derived from the rules. For example the source/drain length between two gates is a contact plus Cnt.f on each side (0.38 µm), the gate bar sits Cnt.d short of M1.b above the active so that its Metal1 strap clears the drain stripes (0.11 µm), and the body tap sits far enough below the active for the tap's pSD to clear an NFET gate by pSD.j (0.33 µm).
+
+## What the build refuses
+
+Each of these stops the build with a message that names the block and the entry, and nothing is written for any block. The inputs are in `tests/cases/build/`, one file each.
+
+| Input | Example |
+|---|---|
+| entry names | two entries with one name, an entry with no name, `"my mos"` |
+| net and port names | `"G=1"`, a space, a port listed twice, two names that differ only in case (SPICE ignores case) |
+| structure | `rows = [[]]`, no rows, an unknown key in a block or an entry, no `BLOCKS` |
+| sizes | a string, NaN, a negative number, fingers given as `True`, a value off the 5 nm grid |
+| limits | L of 0.125 µm (the kit's minimum is 0.13 µm), W of 0.295 µm (a contact needs 0.30 µm) |
+| block names | `"../x"`, a name equal to the cell name of one of its own primitives |
+
+Entries that share a net also stop the build until the router exists.
+
+## Build speed
+
+`draw` and `pins` read one shape plan that each record computes once. `python3 tests/speed_build.py` places, draws and netlists a lone NMOS of 48, 200 and 1000 fingers, five times each, and prints the best time.
+
+| Fingers | Before (s) | Now (s) | Now, per finger (µs) |
+|---|---|---|---|
+| 48 | 0.0203 | 0.0077 | 160 |
+| 200 | 0.0803 | 0.0286 | 143 |
+| 1000 | 0.391 | 0.135 | 135 |
+
+Both columns were run on 2026-12-23 on this machine. The first comes from the same timing loop run on the previous commit (70fa451), which recomputed the shape plan for every pin, and the second from `tests/speed_build.py`.
