@@ -99,9 +99,13 @@ def broken(change):
     (lambda block, entry: entry["pmos"].update(w=0.1), ["'inv'", "below the kit's minimum", "sg13_lv_pmos"]),
     (lambda block, entry: entry["pmos"].update(nf=2), ["'inv'", "pmos must give exactly fingers, w and l"]),
     (lambda block, entry: entry.update(orientation="R45"), ["'inv'", "unknown orientation 'R45'"]),
+    (lambda block, entry: entry.update(orientation=["R0"]), ["'inv'", "unknown orientation ['R0']"]),
+    (lambda block, entry: entry.update(primitive=["Inverter"]), ["'inv'", "unknown primitive ['Inverter']"]),
     (lambda block, entry: block.update(kit="nokit"), ["inv_x1", "'nokit'"]),
+    (lambda block, entry: block.update(kit=["ihp-sg13g2"]), ["inv_x1", "kit ['ihp-sg13g2'] is not supported"]),
     (lambda block, entry: block.update(colour="red"), ["inv_x1", "unknown keys colour"]),
-], ids=["primitive", "net", "fingers", "width", "size_key", "orientation", "kit", "block_key"])
+], ids=["primitive", "net", "fingers", "width", "size_key", "orientation", "orientation_list", "primitive_list",
+        "kit", "kit_list", "block_key"])
 def test_bad_entry_removes_stale_views(change, words, tmp_path):
     gds, spice = build.outputs(tmp_path, "inv_x1")
     build.build({"inv_x1": BLOCKS["inv_x1"]}, tmp_path)
@@ -112,6 +116,11 @@ def test_bad_entry_removes_stale_views(change, words, tmp_path):
     for word in words:
         assert word in str(caught.value)
     assert views(tmp_path) == []
+
+
+def test_kind_that_is_no_name():
+    with pytest.raises(BuildError, match="unknown MOS kind"):
+        MosFingers(kits.load("ihp-sg13g2"), ["nmos"], 1, 1.0, 0.13)
 
 
 def test_entries_are_read_once(monkeypatch, tmp_path):

@@ -11,7 +11,7 @@ import klayout.db as db
 from viefold.layout import draw
 from viefold.netlister import netlist
 from viefold.primitives import BuildError
-from viefold.tiler import tile
+from viefold.tiler import NAME, tile
 
 
 def load(path):
@@ -67,7 +67,7 @@ def build(blocks, out, names=None):
         except BuildError as error:
             errors.append(str(error))
             # stale views of a refused block must not outlive it
-            if isinstance(name, str) and "/" not in name and "\\" not in name and name not in ("", ".", ".."):
+            if isinstance(name, str) and NAME.match(name):
                 for path in outputs(out, name):
                     path.unlink(missing_ok=True)
     if errors:

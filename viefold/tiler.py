@@ -61,7 +61,8 @@ def unique(where, what, names):
 def read_entry(kit, where, entry, known):
     if not isinstance(entry, dict):
         raise BuildError(f"{where}: an entry must be a dict, not {type(entry).__name__}")
-    primitive = PRIMITIVES.get(entry.get("primitive"))
+    primitive = entry.get("primitive")
+    primitive = PRIMITIVES.get(primitive) if isinstance(primitive, str) else None
     if primitive is None:
         raise BuildError(f"{where}: unknown primitive {entry.get('primitive')!r}")
     extra = set(entry) - ENTRY_KEYS - set(primitive.SIZES)

@@ -43,7 +43,7 @@ def length(kit, name, value):
 
 
 def orientation(value):
-    if value not in ORIENTATIONS:
+    if not isinstance(value, str) or value not in ORIENTATIONS:
         raise BuildError(f"unknown orientation {value!r}; use one of {', '.join(ORIENTATIONS)}")
     return value
 

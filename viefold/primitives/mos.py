@@ -56,7 +56,7 @@ class MosFingers:
                    nets=tuple(nets[role] for role in cls.ROLES), orientation=entry.get("orientation", "R0"))
 
     def __post_init__(self):
-        if self.kind not in self.kit.mos:
+        if not isinstance(self.kind, str) or self.kind not in self.kit.mos:
             raise BuildError(f"unknown MOS kind {self.kind!r}; use one of {', '.join(self.kit.mos)}")
         limits = self.kit.mos[self.kind]
         count("fingers", self.fingers)
