@@ -13,7 +13,7 @@ from viefold.primitives import BuildError, MosFingers
 from viefold.tiler import tile
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "build"
+CASES = ROOT / "tests" / "cases" / "placement"
 BLOCKS = build.load(ROOT / "designs/uwb_emitter/cells.py")
 
 

@@ -1,0 +1,3 @@
+# Refused placement description: no BLOCKS
+
+CELLS = {"good": {"kit": "ihp-sg13g2", "ports": ["A"], "rows": []}}

@@ -1,0 +1,10 @@
+# Refused placement description: an entry with no name
+
+GOOD = {"name": "mos", "primitive": "MosFingers", "kind": "nmos", "fingers": 2, "w": 1.0, "l": 0.13, "nets": {"D": "D", "G": "G", "S": "S", "B": "B"}}
+
+NAMELESS = {key: value for key, value in GOOD.items() if key != "name"}
+
+BLOCKS = {
+    "good": {"kit": "ihp-sg13g2", "ports": ["D", "G", "S", "B"], "rows": [[GOOD]]},
+    "bad": {"kit": "ihp-sg13g2", "ports": ["D", "G", "S", "B"], "rows": [[NAMELESS]]},
+}

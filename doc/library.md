@@ -26,7 +26,7 @@ The finger layout is derived from the rules. For example the source/drain length
 
 ## What the build refuses
 
-Each of these stops the build with a message that names the block and the entry, and nothing is written for any block. The inputs are in `tests/cases/build/`, one file each.
+Each of these stops the build with a message that names the block and the entry, and nothing is written for any block. The inputs are in `tests/cases/placement/`, one file each.
 
 | Input | Example |
 |---|---|
