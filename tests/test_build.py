@@ -63,7 +63,7 @@ def test_every_refused_case_file_is_listed():
 
 def test_limits_just_met_build(tmp_path):
     assert build.main([str(CASES / "good.py"), "--out", str(tmp_path)]) == 0
-    assert views(tmp_path) == ["good.gds", "good.spice", "narrow.gds", "narrow.spice"]
+    assert views(tmp_path) == ["good.gds", "good.lef", "good.spice", "narrow.gds", "narrow.lef", "narrow.spice"]
     assert "w=0.6u l=0.13u ng=2" in (tmp_path / "netlist" / "narrow.spice").read_text()
 
 
@@ -107,9 +107,8 @@ def broken(change):
 ], ids=["primitive", "net", "fingers", "width", "size_key", "orientation", "orientation_list", "primitive_list",
         "kit", "kit_list", "block_key"])
 def test_bad_entry_removes_stale_views(change, words, tmp_path):
-    gds, spice = build.outputs(tmp_path, "inv_x1")
     build.build({"inv_x1": BLOCKS["inv_x1"]}, tmp_path)
-    assert gds.exists() and spice.exists()
+    assert all(path.exists() for path in build.outputs(tmp_path, "inv_x1"))
 
     with pytest.raises(BuildError) as caught:
         build.build({"inv_x1": broken(change)}, tmp_path)
@@ -135,7 +134,7 @@ def test_entries_are_read_once(monkeypatch, tmp_path):
 # the placed block that every view reads
 def test_pins_lie_on_drawn_metal(tmp_path):
     placed = tile("inv_x4", BLOCKS["inv_x4"])
-    gds, _ = build.write(placed, tmp_path)
+    gds, _, _ = build.write(placed, tmp_path)
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()

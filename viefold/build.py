@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from viefold.layout import draw
+from viefold.lef import lef
 from viefold.netlister import netlist
 from viefold.primitives import BuildError
 from viefold.tiler import NAME, tile
@@ -31,27 +32,28 @@ def load(path):
 
 
 def outputs(out, name):
-    return Path(out, "gds", f"{name}.gds"), Path(out, "netlist", f"{name}.spice")
+    return Path(out, "gds", f"{name}.gds"), Path(out, "netlist", f"{name}.spice"), Path(out, "lef", f"{name}.lef")
 
 
 def write(placed, out):
-    """Write both views of one placed block through temporary files."""
-    gds, spice = outputs(out, placed.name)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    gds_part = gds.with_name(gds.name + ".part")
-    spice_part = spice.with_name(spice.name + ".part")
+    """Write every view of one placed block through temporary files."""
+    views = outputs(out, placed.name)
+    parts = [path.with_name(path.name + ".part") for path in views]
+    for path in views:
+        path.parent.mkdir(parents=True, exist_ok=True)
     try:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
-        draw(placed).write(str(gds_part), options)
-        spice_part.write_text(netlist(placed))
-        os.replace(gds_part, gds)
-        os.replace(spice_part, spice)
+        layout = draw(placed)
+        layout.write(str(parts[0]), options)
+        parts[1].write_text(netlist(placed))
+        parts[2].write_text(lef(placed, layout))
+        for part, path in zip(parts, views):
+            os.replace(part, path)
     finally:
-        gds_part.unlink(missing_ok=True)
-        spice_part.unlink(missing_ok=True)
-    return gds, spice
+        for part in parts:
+            part.unlink(missing_ok=True)
+    return views
 
 
 def build(blocks, out, names=None):
@@ -89,8 +91,8 @@ def main(argv=None):
             print(f"viefold: {line}", file=sys.stderr)
         print("viefold: nothing written", file=sys.stderr)
         return 1
-    for gds, spice in written:
-        print(f"built {gds} {spice}")
+    for views in written:
+        print("built", *views)
     return 0
 
 

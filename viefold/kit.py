@@ -23,6 +23,7 @@ class Kit:
     mos: dict
     grid: float
     dbu: float
+    metals: tuple = ()
 
     def layer(self, name):
         if name not in self.layers:

@@ -13,6 +13,21 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
@@ -64,4 +79,7 @@ MOS = {
     "pmos": {"model": "sg13_lv_pmos", "w_min": 0.15, "l_min": 0.13},
 }
 
-KIT = Kit(name="ihp-sg13g2", layers=LAYERS, rules=RULES, mos=MOS, grid=0.005, dbu=0.001)
+# routing metals, bottom up, as the technology LEF names them
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+KIT = Kit(name="ihp-sg13g2", layers=LAYERS, rules=RULES, mos=MOS, grid=0.005, dbu=0.001, metals=METALS)
