@@ -7,7 +7,9 @@ A block starts as a placement description: a Python file whose `BLOCKS` dict map
 The build runs in two passes so that a bad description leaves nothing behind.
 
 1. The tiler (`viefold.tiler.tile`) reads one block. It looks the kit up by the description's `kit` key, checks every name, size and net, builds one record for each entry and places the rows bottom to top, entries left to right, with the kit's NW.b1 well spacing between neighbours. It returns a `PlacedBlock`: each record with its transformation, every pin in the block's frame, the net map (net to entry and role) and the outline.
-2. Only when every requested block has been placed does the build write anything. The layout writer (`viefold.layout`) and the netlister (`viefold.netlister`) read the same `PlacedBlock`, so the GDS and the SPICE come from one reading of the description. The router, the LEF writer and the guard-ring check will read it too.
+2. Only when every requested block has been placed does the build write anything. The layout writer (`viefold.layout`), the netlister (`viefold.netlister`) and the LEF writer (`viefold.lef`) read the same `PlacedBlock`, so the GDS, the SPICE and the LEF (`build/lef/NAME.lef`) come from one reading of the description. The router and the guard-ring check will read it too.
+
+The LEF abstract is a `CLASS BLOCK` macro of the outline's size. Each port's pin lists every terminal box of its net, on that terminal's metal, and every other piece of metal is an obstruction on its layer. Ports whose names start with VDD or VCC are `USE POWER`, those starting with VSS or GND are `USE GROUND`, and the rest are signals.
 
 Each view is written to a `.part` file first and renamed once it is complete. A block that is refused also loses any views left from an earlier build, so a stale GDS is never signed off by mistake.
 
@@ -41,12 +43,12 @@ Entries that share a net also stop the build until the router exists.
 
 ## Build speed
 
-`draw` and `pins` read one shape plan that each record computes once. `python3 tests/speed_build.py` places, draws and netlists a lone NMOS of 48, 200 and 1000 fingers, five times each, and prints the best time.
+`draw` and `pins` read one shape plan that each record computes once. `build/venv/bin/python tests/speed_build.py` places a lone NMOS of 48, 200 and 1000 fingers and writes its views, five times each, and prints the best time.
 
-| Fingers | Before (s) | Now (s) | Now, per finger (µs) |
-|---|---|---|---|
-| 48 | 0.0203 | 0.0077 | 160 |
-| 200 | 0.0803 | 0.0286 | 143 |
-| 1000 | 0.391 | 0.135 | 135 |
+| Fingers | Shape plan for every pin, GDS and SPICE (s) | Plan once, GDS and SPICE (s) | Plan once, GDS, SPICE and LEF (s) | The same, per finger (µs) |
+|---|---|---|---|---|
+| 48 | 0.0203 | 0.0077 | 0.0102 | 213 |
+| 200 | 0.0803 | 0.0286 | 0.0366 | 183 |
+| 1000 | 0.391 | 0.135 | 0.166 | 166 |
 
-Both columns were run on 2026-12-23 on this machine. The first comes from the same timing loop run on the previous commit (70fa451), which recomputed the shape plan for every pin, and the second from `tests/speed_build.py`.
+All columns were run on 2026-12-23 on this machine. The first comes from the same timing loop on commit 70fa451, which recomputed the shape plan for every pin, the second from `tests/speed_build.py` before the LEF writer was added, and the last two from it after.
