@@ -12,10 +12,11 @@ review of the changes that SR-1 to SR-3 brought, on stand-in circuits, and
 DR-15 and DR-16 from a review of a proposed oscillator change (M0's well on
 node 4), which the plan then turned down.
 
-So far only the foundation exists. The inverter cells inv_ring_high,
-inv_ring_low and inv_out pass DRC, LVS and extraction, and the switching-point
-bench holds VM3 at 0.6 V or more at all seven corners as a row of the
-project's own. Every other cover below is marked (planned), and each planned
+So far only the foundation and the passives exist. The inverter cells,
+the MOS and MIM capacitor arrays (with two C1 candidates), the rppd resistors
+and the transmission-gate pairs pass DRC, LVS, extraction and LEF, and the
+switching-point bench holds VM3 at 0.6 V or more at all seven corners as a
+row of the project's own. Every other cover below is marked (planned), and each planned
 part stands in signoff/pending.
 
 .. list-table::
@@ -64,7 +65,8 @@ part stands in signoff/pending.
      - With SEL = 0 the first plan put VCTRL on TEST, where 1 MΩ against 10 kΩ moves PRF
        by 2.2 % at tt and 3.6 % at ff 125 °C (computed), against the 1 % of test_pull.
      - SEL = 0 parks TEST at VSS and gates the test buffer off. VCTRL never reaches a pad.
-     - test_pull at three corners (planned)
+     - the switch pair of the mux (TransmissionGatePair, cells tgpair_f1 and tgpair_f4,
+       IN0 passed while SEL is low). test_pull at three corners (planned)
    * - DR-6
      - high
      - With 10 µm clamp fingers the extracted emitter has about 590 devices at 3.9 s per

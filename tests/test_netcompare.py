@@ -99,6 +99,90 @@ def test_missing_file_and_unknown_cell_are_errors():
     assert result.error and "no .subckt inv_ring_low" in result.messages[0]
 
 
+def shows_size(result, model, param):
+    """A message gives the device's size, either as a pair that differs or as a device found on one side.
+
+    A cell that is one combined device has nothing else to pair its nets by,
+    so klayout reports such a device on each side rather than a pair.
+    """
+    pattern = rf"\({model}\): {param} \S+ vs \S+|device only in \w+: \S+ {model} \(.*\b{param}=\S+"
+    return any(re.search(pattern, message) for message in result.messages)
+
+
+# MIM units: total area and perimeter, top plate first
+MIM = CASES / "mim_netlist.spice"
+RES = CASES / "res_netlist.spice"
+
+
+@both_orders
+@pytest.mark.parametrize("ref", ["mim_ref", "mim_ref_m", "mim_ref_w_plus0p8", "mim_ref_w_minus0p8",
+                                 "mim_ref_p_plus0p6"])
+def test_mim_units_match_flat_and_inside_tolerance(ref, reverse):
+    result = run(ref, MIM, "mim_cell", reverse)
+    assert result.ok, result.report()
+
+
+@both_orders
+@pytest.mark.parametrize("ref,param", [("mim_ref_w_plus1p2", "A"), ("mim_ref_w_minus1p2", "A"),
+                                       ("mim_ref_p_plus1p2", "P")])
+def test_mim_size_off_1p2_percent_fails(ref, param, reverse):
+    result = run(ref, MIM, "mim_cell", reverse)
+    assert result.status == "mismatch", result.report()
+    assert shows_size(result, "CAP_CMIM", param), result.report()
+
+
+@both_orders
+def test_mim_of_other_shape_fails(reverse):
+    result = run("mim_ref_one_unit", MIM, "mim_cell", reverse)
+    assert result.status == "mismatch", result.report()
+
+
+@both_orders
+@pytest.mark.parametrize("ref,words", [("mim_ref_swapped", "port TOP: netlist net TOP pairs with reference net BOTTOM"),
+                                       ("mim_ref_one_swapped", "PLUS=BOTTOM MINUS=TOP")])
+def test_mim_plates_swapped_fail(ref, words, reverse):
+    result = run(ref, MIM, "mim_cell", reverse)
+    assert result.status == "mismatch", result.report()
+    assert any(words in message for message in result.messages), result.report()
+
+
+# rppd: squares, with segments in series and in parallel combined
+@both_orders
+@pytest.mark.parametrize("ref", ["res_ref", "res_ref_reversed", "res_ref_parallel", "res_ref_l_plus0p8"])
+def test_rppd_segments_combine(ref, reverse):
+    result = run(ref, RES, "res_cell", reverse)
+    assert result.ok, result.report()
+
+
+@both_orders
+@pytest.mark.parametrize("ref", ["res_ref_l_plus1p2", "res_ref_l_minus1p2"])
+def test_rppd_squares_off_1p2_percent_fail(ref, reverse):
+    result = run(ref, RES, "res_cell", reverse)
+    assert result.status == "mismatch", result.report()
+    assert shows_size(result, "RPPD", "R"), result.report()
+
+
+@both_orders
+def test_rppd_body_on_another_net_fails(reverse):
+    result = run("res_ref_bulk", RES, "res_cell", reverse)
+    assert result.status == "mismatch", result.report()
+
+
+@pytest.mark.parametrize("ref,cell,words", [
+    ("garbled_mim_missing_w", "mim_cell", "cap_cmim without w="),
+    ("garbled_mim_nodes", "mim_cell", "cap_cmim needs 2 nodes, got 3"),
+    ("garbled_rppd_missing_w", "res_cell", "rppd without w="),
+    ("garbled_rppd_nodes", "res_cell", "rppd needs 3 nodes, got 2"),
+    ("garbled_rppd_bends", "res_cell", "b must be a whole number of bends"),
+])
+def test_garbled_passive_is_an_error(ref, cell, words):
+    netlist = MIM if cell == "mim_cell" else RES
+    for reverse in (False, True):
+        result = run(ref, netlist, cell, reverse)
+        assert result.error and result.exit_code == 2, result.report()
+        assert words in result.messages[0], result.report()
+
+
 # command line
 def cli(*args):
     return subprocess.run([sys.executable, "-m", "viefold.netcompare", *map(str, args)],

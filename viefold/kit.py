@@ -2,7 +2,7 @@
 
 import importlib
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 
 class KitError(ValueError):
@@ -24,6 +24,7 @@ class Kit:
     grid: float
     dbu: float
     metals: tuple = ()
+    passives: dict = field(default_factory=dict)
 
     def layer(self, name):
         if name not in self.layers:

@@ -14,15 +14,38 @@ import klayout.db as kdb
 
 # kit devices
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-MOS_NODES = 4
-MOS_REQUIRED = ("W", "L")
-MOS_SWAPPABLE = ("S", "D")
+MIM_MODELS = ("cap_cmim",)
+RESISTOR_MODELS = ("rppd",)
+KIT_DEVICES = MOS_MODELS + MIM_MODELS + RESISTOR_MODELS
+NODES = {"mos": 4, "mim": 2, "resistor": 3}
+REQUIRED = ("W", "L")
+SWAPPABLE = {"mos": ("S", "D"), "resistor": ("A", "B"), "mim": ()}
 
 # klayout takes a relative tolerance against the mean of both values.
 W_REL_TOL = 0.01
 L_REL_TOL = 0.005
+AREA_REL_TOL = 0.01
+PERIMETER_REL_TOL = 0.01
+SQUARES_REL_TOL = 0.01
+
+# rppd body length, as the kit's model computes it (leff, weff)
+RPPD_KAPPA = 1.85
+RPPD_PS = 0.18e-6
+RPPD_DW = 0.006e-6
 
 _MOS4 = kdb.DeviceClassMOS4Transistor
+_RES = kdb.DeviceClassResistorWithBulk
+
+
+def _kind(model: str) -> str | None:
+    model = model.lower()
+    if model in MOS_MODELS:
+        return "mos"
+    if model in MIM_MODELS:
+        return "mim"
+    if model in RESISTOR_MODELS:
+        return "resistor"
+    return None
 
 
 def _mos_params(values: dict[str, float]) -> dict[str, float]:
@@ -30,9 +53,73 @@ def _mos_params(values: dict[str, float]) -> dict[str, float]:
     return {"W": values["W"] * values.get("M", 1.0) * 1e6, "L": values["L"] * 1e6}
 
 
-def _mos_tolerances() -> kdb.EqualDeviceParameters:
-    return (kdb.EqualDeviceParameters(_MOS4.PARAM_W, 0.0, W_REL_TOL)
-            + kdb.EqualDeviceParameters(_MOS4.PARAM_L, 0.0, L_REL_TOL))
+def _mim_params(values: dict[str, float]) -> dict[str, float]:
+    # Area and perimeter add up over parallel units, and m multiplies both.
+    multiplier = values.get("M", 1.0)
+    return {"A": values["W"] * values["L"] * multiplier * 1e12,
+            "P": 2 * (values["W"] + values["L"]) * multiplier * 1e6}
+
+
+def _resistor_params(values: dict[str, float]) -> dict[str, float]:
+    # R holds the body's squares, so segments add in series and divide in
+    # parallel. Each bend adds to the length as in the kit's model.
+    bends = values.get("B", 0.0)
+    width = values["W"] + RPPD_DW
+    length = (bends + 1) * values["L"] + (2 / RPPD_KAPPA * width + values.get("PS", RPPD_PS)) * bends
+    return {"R": length / width / values.get("M", 1.0)}
+
+
+class _ParallelMim(kdb.GenericDeviceCombiner):
+    """Joins two MIM units only when both plates meet the same nets.
+
+    klayout's own capacitor joins units with swapped plates as well, which
+    would hide a unit drawn upside down.
+    """
+
+    def combine_devices(self, first, second):
+        terminals = [terminal.id() for terminal in first.device_class().terminal_definitions()]
+        for terminal in terminals:
+            net = first.net_for_terminal(terminal)
+            if net is None or not any(ref.device().id() == second.id() and ref.terminal_id() == terminal
+                                      for ref in net.each_terminal()):
+                return False
+        for name in ("A", "P"):
+            first.set_parameter(name, first.parameter(name) + second.parameter(name))
+        for terminal in terminals:
+            second.disconnect_terminal(terminal)
+        return True
+
+
+def _new_class(kind: str, model: str) -> kdb.DeviceClass:
+    if kind == "mos":
+        cls = _MOS4()
+    elif kind == "resistor":
+        cls = _RES()
+    else:
+        cls = kdb.DeviceClass()
+        for terminal in ("PLUS", "MINUS"):
+            cls.add_terminal(kdb.DeviceTerminalDefinition(terminal))
+        cls.add_parameter(kdb.DeviceParameterDefinition("A", "area (um2)", 0.0, True))
+        cls.add_parameter(kdb.DeviceParameterDefinition("P", "perimeter (um)", 0.0, True))
+        # the class owns its combiner, so each class gets a new one
+        cls.combiner = _ParallelMim()
+        cls.supports_parallel_combination = True
+        cls.supports_serial_combination = False
+    cls.name = model
+    return cls
+
+
+def _tolerances(kind: str, cls: kdb.DeviceClass) -> kdb.EqualDeviceParameters:
+    if kind == "mos":
+        return (kdb.EqualDeviceParameters(_MOS4.PARAM_W, 0.0, W_REL_TOL)
+                + kdb.EqualDeviceParameters(_MOS4.PARAM_L, 0.0, L_REL_TOL))
+    if kind == "resistor":
+        return kdb.EqualDeviceParameters(_RES.PARAM_R, 0.0, SQUARES_REL_TOL)
+    return (kdb.EqualDeviceParameters(cls.parameter_id("A"), 0.0, AREA_REL_TOL)
+            + kdb.EqualDeviceParameters(cls.parameter_id("P"), 0.0, PERIMETER_REL_TOL))
+
+
+PARAMS = {"mos": _mos_params, "mim": _mim_params, "resistor": _resistor_params}
 
 
 # result
@@ -145,7 +232,7 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
             if not names:
                 raise NetcompareError(f"{where}: .subckt without a name")
             current, current_name = names[0].upper(), names[0]
-            if current.lower() in MOS_MODELS:
+            if current.lower() in KIT_DEVICES:
                 raise NetcompareError(f"{where}: defines the kit device {names[0]}")
             if current in subckts:
                 raise NetcompareError(f"{where}: .subckt {names[0]} defined twice")
@@ -179,11 +266,12 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
 
     # calls
     for call in calls:
-        if call.model.lower() in MOS_MODELS:
-            if len(call.nodes) != MOS_NODES:
-                raise NetcompareError(f"{call.where}: {call.model} needs {MOS_NODES} "
+        kind = _kind(call.model)
+        if kind is not None:
+            if len(call.nodes) != NODES[kind]:
+                raise NetcompareError(f"{call.where}: {call.model} needs {NODES[kind]} "
                                       f"nodes, got {len(call.nodes)}")
-            for param in MOS_REQUIRED:
+            for param in REQUIRED:
                 if param not in call.params:
                     raise NetcompareError(f"{call.where}: {call.model} without "
                                           f"{param.lower()}=")
@@ -203,14 +291,15 @@ class _KitDelegate(kdb.NetlistSpiceReaderDelegate):
     """Turns X calls to kit models into klayout devices."""
 
     def wants_subcircuit(self, name):
-        return name.lower() in MOS_MODELS
+        return name.lower() in KIT_DEVICES
 
     def element(self, circuit, el, name, model, value, nets, params):
-        if el != "X" or model.lower() not in MOS_MODELS:
+        kind = _kind(model)
+        if el != "X" or kind is None:
             self.error(f"element {el}{name} {model} is not a kit device")
 
         # parameters and nodes
-        for param in MOS_REQUIRED:
+        for param in REQUIRED:
             if not isinstance(params.get(param), float) or params[param] <= 0.0:
                 self.error(f"device X{name} {model}: missing or bad {param.lower()}=")
         for param, param_value in params.items():
@@ -219,20 +308,22 @@ class _KitDelegate(kdb.NetlistSpiceReaderDelegate):
                            "is not a number")
         if params.get("M", 1.0) <= 0.0:
             self.error(f"device X{name} {model}: m must be positive")
-        if len(nets) != MOS_NODES:
-            self.error(f"device X{name} {model}: needs {MOS_NODES} nodes")
+        bends = params.get("B", 0.0)
+        if kind == "resistor" and (bends < 0.0 or bends != int(bends)):
+            self.error(f"device X{name} {model}: b must be a whole number of bends")
+        if len(nets) != NODES[kind]:
+            self.error(f"device X{name} {model}: needs {NODES[kind]} nodes")
 
         # device
         netlist = circuit.netlist()
         cls = netlist.device_class_by_name(model)
         if cls is None:
-            cls = _MOS4()
-            cls.name = model
+            cls = _new_class(kind, model)
             netlist.add(cls)
         device = circuit.create_device(cls, "X" + name)
         for i, terminal in enumerate(cls.terminal_definitions()):
             device.connect_terminal(terminal.id(), nets[i])
-        for param, param_value in _mos_params(params).items():
+        for param, param_value in PARAMS[kind](params).items():
             device.set_parameter(param, param_value)
         return True
 
@@ -278,8 +369,9 @@ def read_netlist(path: str, cell: str) -> kdb.Netlist:
     netlist.flatten()
     netlist.combine_devices()
     for cls in netlist.each_device_class():
-        if cls.name.lower() in MOS_MODELS:
-            cls.equal_parameters = _mos_tolerances()
+        kind = _kind(cls.name)
+        if kind is not None:
+            cls.equal_parameters = _tolerances(kind, cls)
     return netlist
 
 
@@ -310,11 +402,12 @@ def _device_diff(xref, netlist_device: kdb.Device, reference_device: kdb.Device)
         if param.is_primary and netlist_value != reference_value:
             diffs.append(f"{param.name} {netlist_value:.6g} vs {reference_value:.6g}")
 
-    # Swappable terminals (drain and source) are compared as a group, because
-    # the comparer may pair them either way round.
+    # Swappable terminals (drain and source, a resistor's ends) are compared
+    # as a group, because the comparer may pair them either way round.
+    swappable = SWAPPABLE.get(_kind(cls.name), ())
     groups: dict[str, list] = {}
     for terminal in cls.terminal_definitions():
-        key = MOS_SWAPPABLE[0] if terminal.name in MOS_SWAPPABLE else terminal.name
+        key = swappable[0] if terminal.name in swappable else terminal.name
         groups.setdefault(key, []).append(terminal)
     for terminals in groups.values():
         netlist_nets = [netlist_device.net_for_terminal(terminal.id()) for terminal in terminals]

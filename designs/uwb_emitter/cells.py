@@ -30,6 +30,63 @@ def transistor(kind, fingers, w, l):
     return {"kit": KIT, "ports": ["D", "G", "S", "B"], "rows": [[entry]]}
 
 
+def resistor(segments, w, l):
+    entry = {
+        "name": "res",
+        "primitive": "Resistor",
+        "segments": segments,
+        "w": w,
+        "l": l,
+        "orientation": "R0",
+        "nets": {"PLUS": "PLUS", "MINUS": "MINUS", "B": "B"},
+    }
+    return {"kit": KIT, "ports": ["PLUS", "MINUS", "B"], "rows": [[entry]]}
+
+
+def switch_pair(nmos, pmos, inverter_nmos, inverter_pmos):
+    roles = ("IN0", "IN1", "OUT", "SEL", "VDD", "VSS")
+    size = ("fingers", "w", "l")
+    entry = {
+        "name": "tg",
+        "primitive": "TransmissionGatePair",
+        "nmos": dict(zip(size, nmos)),
+        "pmos": dict(zip(size, pmos)),
+        "inverter": {"nmos": dict(zip(size, inverter_nmos)), "pmos": dict(zip(size, inverter_pmos))},
+        "orientation": "R0",
+        "nets": {role: role for role in roles},
+    }
+    return {"kit": KIT, "ports": list(roles), "rows": [[entry]]}
+
+
+def moscap(ports, rows, columns, fingers, w, l):
+    entry = {
+        "name": "cap",
+        "primitive": "MosCapArray",
+        "rows": rows,
+        "columns": columns,
+        "fingers": fingers,
+        "w": w,
+        "l": l,
+        "orientation": "R0",
+        "nets": dict(zip(("G", "B"), ports)),
+    }
+    return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
+
+
+def mimcap(ports, rows, columns, w, l):
+    entry = {
+        "name": "cap",
+        "primitive": "MimCapArray",
+        "rows": rows,
+        "columns": columns,
+        "w": w,
+        "l": l,
+        "orientation": "R0",
+        "nets": dict(zip(("TOP", "BOTTOM"), ports)),
+    }
+    return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
+
+
 BLOCKS = {
     # ring inverters 1 and 2: weak NMOS, strong PMOS
     "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.3, 0.13), (10, 3.0, 0.13),
@@ -50,4 +107,18 @@ BLOCKS = {
     # smallest contacted devices, whose gate strap alone must meet M1.d
     "nmos_min": transistor("nmos", 1, 0.3, 0.13),
     "pmos_min": transistor("pmos", 1, 0.3, 0.13),
+    # rppd at its narrowest, 5 um segments, for the clamps' RC
+    "rppd_1seg": resistor(1, 0.5, 5.0),
+    "rppd_8seg": resistor(8, 0.5, 5.0),
+    # test mux switches with a one-finger select inverter
+    "tgpair_f1": switch_pair((1, 1.0, 0.13), (1, 2.0, 0.13), (1, 1.0, 0.13), (1, 2.0, 0.13)),
+    "tgpair_f4": switch_pair((4, 1.0, 0.13), (4, 2.0, 0.13), (1, 1.0, 0.13), (1, 2.0, 0.13)),
+    # capacitor arrays for decoupling
+    "moscap_2x2": moscap(("G", "B"), 2, 2, 2, 1.0, 1.0),
+    "moscap_8x8": moscap(("G", "B"), 8, 8, 2, 1.0, 1.0),
+    "mimcap_1x1": mimcap(("TOP", "BOTTOM"), 1, 1, 5.0, 5.0),
+    "mimcap_3x3": mimcap(("TOP", "BOTTOM"), 3, 3, 5.0, 5.0),
+    # candidates for C1 at node 4, about 50 fF each
+    "c1_mos": moscap(("N4", "VSS"), 1, 2, 1, 1.8, 0.9),
+    "c1_mim": mimcap(("N4", "VSS"), 1, 1, 5.75, 5.75),
 }

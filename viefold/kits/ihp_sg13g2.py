@@ -31,6 +31,11 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 # um, named as in the kit's KLayout DRC deck
@@ -60,6 +65,7 @@ RULES = {
     "M2.b": 0.21,
     "M2.c1": 0.05,
     "M2.d": 0.144,
+    "M2.e": 0.24,
     "pSD.c": 0.18,
     "pSD.c1": 0.03,
     "pSD.d": 0.18,
@@ -71,15 +77,54 @@ RULES = {
     "NW.e": 0.24,
     "NW.f": 0.24,
     "NW.b1": 1.8,
+    "TV1.a": 0.42,
+    "TV1.d": 0.42,
+    "TM1.a": 1.64,
+    # the deck's rule table spells the MIM rules Mim_*, and its reports MIM.*
+    "Mim.a": 1.14,
+    "Mim.b": 0.60,
+    "Mim.c": 0.60,
+    "Mim.d": 0.36,
+    "Mim.f": 1.3,
+    "Mim.g": 5625.0,
+    "pSD.b": 0.31,
+    "Sal.c": 0.20,
+    "EXTB.c": 0.31,
+    "Rppd.a": 0.50,
+    "Rppd.b": 0.18,
+    "Rppd.c": 0.20,
+    "Rppd.d": 0.18,
+    "Rppd.e": 0.50,
 }
 
 # thin-oxide MOS models and their smallest drawn sizes
+# The square-law numbers serve hand estimates. vth (V) and idsat (A per um of width, at 1.2 V on gate and
+# drain) are the targets for the 10 x 0.13 um devices in the SG13G2 Process Specification, Rev. 1.2,
+# sections 2.1 (NMOS) and 2.2 (PMOS). tox (m) and nsub (m^-3) are toxo and nsubo of the kit's model
+# cards sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp, for the body factor.
 MOS = {
-    "nmos": {"model": "sg13_lv_nmos", "w_min": 0.15, "l_min": 0.13},
-    "pmos": {"model": "sg13_lv_pmos", "w_min": 0.15, "l_min": 0.13},
+    "nmos": {"model": "sg13_lv_nmos", "w_min": 0.15, "l_min": 0.13,
+             "square_law": {"vth": 0.50, "idsat": 480e-6, "length": 0.13, "vdd": 1.2,
+                            "tox": 2.2404e-9, "nsub": 1.0483e23}},
+    "pmos": {"model": "sg13_lv_pmos", "w_min": 0.15, "l_min": 0.13,
+             "square_law": {"vth": -0.47, "idsat": -215e-6, "length": 0.13, "vdd": 1.2,
+                            "tox": 1.9704e-9, "nsub": 4.6011e23}},
+}
+
+# Poly resistors. sheet (ohm/sq), width_delta (um, added to the drawn width) and head (ohm um, the
+# metal-to-body resistance at each end, divided by the width) are the targets of the SG13G2 Process
+# Specification, Rev. 1.2, section 2.8 (Rppd), and agree with the kit's ngspice model of rppd at tt.
+PASSIVES = {
+    "rppd": {"model": "rppd", "sheet": 260.0, "width_delta": 0.006, "head": 35.0},
+    # MIM capacitor: CJ (cap_carea of the cap_typ corner, F/um2) and CJSW (F/um) of the kit's ngspice
+    # model cmim_core, and the Vmim space (um) of the kit's cmim PCell, which is wider than TV1.b
+    "cap_cmim": {"model": "cap_cmim", "area": 1.5e-15, "perimeter": 40e-18, "via_space": 0.84},
+    # MOS capacitor: toxo (m, with the mos_tt factor of 1) and epsroxo of the model card sg13g2_lv_nmos_psp
+    "sg13_lv_nmos": {"model": "sg13_lv_nmos", "toxo": 2.2404e-9, "epsroxo": 3.9},
 }
 
 # routing metals, bottom up, as the technology LEF names them
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
-KIT = Kit(name="ihp-sg13g2", layers=LAYERS, rules=RULES, mos=MOS, grid=0.005, dbu=0.001, metals=METALS)
+KIT = Kit(name="ihp-sg13g2", layers=LAYERS, rules=RULES, mos=MOS, passives=PASSIVES, grid=0.005, dbu=0.001,
+          metals=METALS)

@@ -1,6 +1,8 @@
 """The primitive records, registered by the name a placement description uses."""
 
+from viefold.primitives.capacitors import MimCapArray, MosCapArray
 from viefold.primitives.common import ORIENTATIONS, BuildError
-from viefold.primitives.mos import Inverter, MosFingers
+from viefold.primitives.mos import Inverter, MosFingers, TransmissionGatePair
+from viefold.primitives.resistors import Resistor
 
-PRIMITIVES = {primitive.__name__: primitive for primitive in (MosFingers, Inverter)}
+PRIMITIVES = {primitive.__name__: primitive for primitive in (MosFingers, Inverter, TransmissionGatePair, Resistor, MosCapArray, MimCapArray)}

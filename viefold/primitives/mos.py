@@ -1,7 +1,8 @@
-"""Multi-finger MOS devices and inverters."""
+"""Multi-finger MOS devices, inverters and the transmission-gate pair."""
 
 from dataclasses import dataclass
 from functools import cached_property, lru_cache
+from math import log, sqrt
 from types import SimpleNamespace
 
 import klayout.db as db
@@ -336,4 +337,265 @@ class Inverter:
         lines = [f".subckt {self.cell_name} {' '.join(self.ports)}"]
         for index, device in enumerate(self.devices):
             lines.append(f"X{index} {' '.join(device.connections)} {device.cell_name}")
+        return lines + [".ends"]
+
+# silicon and oxide constants for the body factor, at 300 K
+EPSILON0 = 8.854e-12
+CHARGE = 1.602e-19
+THERMAL_VOLTAGE = 0.02585
+INTRINSIC = 1.0e16
+
+
+def body_shift(law, bias):
+    """Threshold rise in V for a source-to-body bias, from the model card's tox and nsub."""
+    oxide = 3.9 * EPSILON0 / law["tox"]
+    factor = sqrt(2 * CHARGE * 11.7 * EPSILON0 * law["nsub"]) / oxide
+    surface = 2 * THERMAL_VOLTAGE * log(law["nsub"] / INTRINSIC)
+    return factor * (sqrt(surface + bias) - sqrt(surface))
+
+
+@dataclass(frozen=True)
+class TransmissionGatePair:
+    """Two transmission gates onto OUT with their select inverter: IN0 passes while SEL is low, IN1 while it is high."""
+
+    ROLES = ("IN0", "IN1", "OUT", "SEL", "VDD", "VSS")
+    SIZES = ("nmos", "pmos", "inverter")
+
+    kit: Kit
+    nmos: tuple
+    pmos: tuple
+    inverter: tuple
+    nets: tuple = ROLES
+    orientation: str = "R0"
+
+    @classmethod
+    def from_entry(cls, kit, entry, nets):
+        def size(where, value):
+            if not isinstance(value, dict) or set(value) != {"fingers", "w", "l"}:
+                raise BuildError(f"{where} must give exactly fingers, w and l")
+            return (value["fingers"], value["w"], value["l"])
+
+        inverter = entry["inverter"]
+        if not isinstance(inverter, dict) or set(inverter) != {"nmos", "pmos"}:
+            raise BuildError("inverter must give exactly nmos and pmos")
+        return cls(kit, size("nmos", entry["nmos"]), size("pmos", entry["pmos"]),
+                   (size("inverter nmos", inverter["nmos"]), size("inverter pmos", inverter["pmos"])),
+                   nets=tuple(nets[role] for role in cls.ROLES), orientation=entry.get("orientation", "R0"))
+
+    def __post_init__(self):
+        if not isinstance(self.inverter, tuple) or len(self.inverter) != 2:
+            raise BuildError("inverter must give nmos and pmos")
+        for where, size in (("nmos", self.nmos), ("pmos", self.pmos),
+                            ("inverter nmos", self.inverter[0]), ("inverter pmos", self.inverter[1])):
+            if not isinstance(size, tuple) or len(size) != 3:
+                raise BuildError(f"{where} must give fingers, w and l")
+        self.children()
+        # the select inverter's gate straps must lie between the switches' straps
+        for kind, switch, select in (("nmos", self.nmos, self.inverter[0]), ("pmos", self.pmos, self.inverter[1])):
+            if select[1] > switch[1]:
+                raise BuildError(f"inverter {kind} w = {select[1]} um is wider than the switch {kind} "
+                                 f"(w = {switch[1]} um); the layout needs it no wider")
+        if len(self.nets) != len(self.ROLES):
+            raise BuildError(f"nets must name {', '.join(self.ROLES)}")
+        orientation(self.orientation)
+
+    @property
+    def cell_name(self):
+        def size(fingers, w, l):
+            return f"{fingers}x{fmt(w)}x{fmt(l)}"
+        inverter_n, inverter_p = self.inverter
+        return f"tgpair_n{size(*self.nmos)}_p{size(*self.pmos)}_sel_n{size(*inverter_n)}_p{size(*inverter_p)}"
+
+    ports = ROLES
+
+    @property
+    def connections(self):
+        return self.nets
+
+    @cached_property
+    def devices(self):
+        """Switch NMOS and PMOS, then the select inverter's NMOS and PMOS, each with its body apart."""
+        built = []
+        for where, kind, size in (("nmos", "nmos", self.nmos), ("pmos", "pmos", self.pmos),
+                                  ("inverter nmos", "nmos", self.inverter[0]),
+                                  ("inverter pmos", "pmos", self.inverter[1])):
+            try:
+                built.append(MosFingers(self.kit, kind, *size))
+            except BuildError as error:
+                raise BuildError(f"{where}: {error}") from None
+        return built
+
+    def children(self):
+        return self.devices
+
+    def nominal(self, vdd=1.2):
+        """On-resistance in ohms of one gate with both sides at half the supply, by the square law."""
+        middle = vdd / 2
+        conductance = 0.0
+        for kind, (fingers, w, l), drive, bias in (("nmos", self.nmos, vdd - middle, middle),
+                                                   ("pmos", self.pmos, middle, vdd - middle)):
+            law = self.kit.mos[kind].get("square_law")
+            if law is None or law["vdd"] <= abs(law["vth"]):
+                raise BuildError(f"kit {self.kit.name} gives no square-law numbers for {kind}")
+            threshold = abs(law["vth"]) + body_shift(law, bias)
+            # beta of the characterised 0.13 um device, from its saturation current, scaled to this one.
+            # Its threshold is kept too, which reads high for long channels, whose threshold is lower.
+            beta = 2 * abs(law["idsat"]) / (law["vdd"] - abs(law["vth"])) ** 2 * law["length"] / l * fingers * w
+            conductance += beta * max(0.0, drive - threshold)
+        if conductance == 0:
+            raise BuildError(f"both switches are off at {middle} V with a {vdd} V supply")
+        return 1 / conductance
+
+    # layout
+    def column(self, x):
+        """Transformations of an NMOS at x and of the PMOS mirrored above it."""
+        shape = geometry(self.kit)
+        rise = self.kit.snap(self.nmos[1] + 2 * (shape.bar_gap + shape.bar) + self.kit.rule("Gat.b"))
+        return (db.DCplxTrans(db.DVector(x, 0)),
+                db.DCplxTrans(db.DTrans(ORIENTATIONS["MX"], db.DVector(x, rise + self.pmos[1]))))
+
+    @staticmethod
+    def extent(record, trans, layer):
+        found = db.DBox()
+        for name, drawn in record.plan[0]:
+            if name == layer:
+                found += drawn.transformed(trans)
+        return found
+
+    def next_column(self, left, right):
+        """x of the right column and of the Via1 between, for two columns of (record, trans) pairs."""
+        kit, rule = self.kit, self.kit.rule
+
+        def edge(pairs, layer, side):
+            boxes = [self.extent(record, trans, layer) for record, trans in pairs]
+            boxes = [found for found in boxes if not found.empty()]
+            return max(found.right for found in boxes) if side == "right" else min(found.left for found in boxes)
+
+        # Metal2 beside the long drain straps and bars keeps M2.e, the spacing for parallel runs over 1 um
+        via = kit.snap_up(max(edge(left, "Metal1", "right") + rule("M1.b") + rule("V1.c1"),
+                              edge(left, "Metal2", "right") + rule("M2.e") + rule("M2.c1")))
+        x = kit.snap_up(max(via + rule("V1.a") + rule("V1.c1") + rule("M1.b") - edge(right, "Metal1", "left"),
+                            via + rule("V1.a") + rule("M2.c1") + rule("M2.e") - edge(right, "Metal2", "left"),
+                            edge(left, "pSD", "right") + rule("pSD.b") - edge(right, "pSD", "left"),
+                            edge(left, "Activ", "right") + rule("Act.b") - edge(right, "Activ", "left")))
+        return x, via
+
+    @cached_property
+    def plan(self):
+        """Placement of the six devices, the joining shapes and the pins, in the cell's frame."""
+        kit, rule = self.kit, self.kit.rule
+        switch_n, switch_p, select_n, select_p = self.devices
+
+        # columns: gate 0, select inverter, gate 1
+        gate0 = self.column(0.0)
+        select_x, via0 = self.next_column(list(zip((switch_n, switch_p), gate0)),
+                                          list(zip((select_n, select_p), self.column(0.0))))
+        select = self.column(select_x)
+        gate1_x, via1 = self.next_column(list(zip((select_n, select_p), select)),
+                                         list(zip((switch_n, switch_p), self.column(0.0))))
+        gate1 = self.column(gate1_x)
+        placed = [(switch_n, gate0[0]), (switch_p, gate0[1]), (select_n, select[0]), (select_p, select[1]),
+                  (switch_n, gate1[0]), (switch_p, gate1[1])]
+        n0, p0, sn, sp, n1, p1 = ({role: drawn.transformed(trans) for role, (_, drawn) in record.pins().items()}
+                                  for record, trans in placed)
+        shapes = []
+
+        def add(layer, x0, y0, x1, y1):
+            drawn = db.DBox(kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1))
+            shapes.append((layer, drawn))
+            return drawn
+
+        def union(boxes):
+            found = db.DBox()
+            for drawn in boxes:
+                found += drawn
+            return found
+
+        # one well over the PMOS row, rails along both rows
+        well = union(self.extent(record, trans, "NWell") for record, trans in placed[1::2])
+        add("NWell", well.left, well.bottom, well.right, well.top)
+        vss = union(pins["B"] for pins in (n0, sn, n1))
+        vss = add("Metal1", vss.left, vss.bottom, vss.right, vss.top)
+        vdd = union(pins["B"] for pins in (p0, sp, p1))
+        vdd = add("Metal1", vdd.left, vdd.bottom, vdd.right, vdd.top)
+        for pins in (sn, sp):
+            strap, rail = pins["S"], pins["B"]
+            add("Metal1", strap.left, min(strap.top, rail.top), strap.right, max(strap.bottom, rail.bottom))
+
+        # inputs: a bar outside each gate from the NMOS source strap to the PMOS one
+        inputs = []
+        for (low, high), outside in (((n0, p0), -1), ((n1, p1), 1)):
+            records = placed[:2] if outside < 0 else placed[4:]
+            metal = union(self.extent(record, trans, "Metal1") for record, trans in records)
+            if outside < 0:
+                x0 = metal.left - rule("M1.b") - rule("M1.a")
+            else:
+                x0 = metal.right + rule("M1.b")
+            bar = add("Metal1", x0, low["S"].bottom, x0 + rule("M1.a"), high["S"].top)
+            for strap in (low["S"], high["S"]):
+                add("Metal1", min(bar.left, strap.left), strap.bottom, max(bar.right, strap.right), strap.top)
+            inputs.append(bar)
+
+        # SEL on Metal1: the inverter's gates, PMOS of gate 0 and NMOS of gate 1
+        gates = union((sn["G"], sp["G"]))
+        sel = add("Metal1", gates.left, sn["G"].bottom, gates.right, sp["G"].top)
+        add("Metal1", p0["G"].right, p0["G"].bottom, sel.left, p0["G"].top)
+        add("Metal1", sel.right, n1["G"].bottom, n1["G"].left, n1["G"].top)
+
+        # SELB: a Via1 beside each gate up to Metal2 bars on the inverter's drains
+        for via, strap, joins in ((via0, n0["G"], (sn["D"], sp["D"])), (via1, p1["G"], (sp["D"],))):
+            middle = kit.snap(strap.center().y)
+            cut = add("Via1", via, middle - rule("V1.a") / 2, via + rule("V1.a"), middle + rule("V1.a") / 2)
+            pad = add("Metal1", cut.left - rule("V1.c1"), cut.bottom - rule("V1.c"),
+                      cut.right + rule("V1.c1"), cut.top + rule("V1.c"))
+            add("Metal1", min(pad.left, strap.right), strap.bottom, max(pad.right, strap.left), strap.top)
+            bottom = min([cut.bottom - rule("M2.c1")] + [drain.bottom for drain in joins])
+            top = max([cut.top + rule("M2.c1")] + [drain.top for drain in joins])
+            bar = add("Metal2", cut.left - rule("M2.c1"), bottom, cut.right + rule("M2.c1"), top)
+            for drain in joins:
+                add("Metal2", min(bar.left, drain.left), drain.bottom, max(bar.right, drain.right), drain.top)
+
+        # OUT on Metal2: a bus below the NMOS row and a drop through each gate's drain straps
+        bus_top = min(pins["D"].bottom for pins in (n0, sn, n1)) - rule("M2.e")
+        drops = [add("Metal2", low["D"].left, bus_top - rule("M2.a"), low["D"].left + rule("M2.a"), high["D"].top)
+                 for low, high in ((n0, p0), (n1, p1))]
+        out = add("Metal2", drops[0].left, bus_top - rule("M2.a"), drops[1].right, bus_top)
+
+        pins = {"IN0": ("Metal1", inputs[0]), "IN1": ("Metal1", inputs[1]), "OUT": ("Metal2", out),
+                "SEL": ("Metal1", sel), "VDD": ("Metal1", vdd), "VSS": ("Metal1", vss)}
+        return placed, shapes, pins
+
+    def pins(self):
+        return self.plan[2]
+
+    def bbox(self):
+        placed, shapes, _ = self.plan
+        outline = db.DBox()
+        for record, trans in placed:
+            outline += record.bbox().transformed(trans)
+        for _, drawn in shapes:
+            outline += drawn
+        return outline
+
+    def draw(self, layout):
+        if layout.has_cell(self.cell_name):
+            return layout.cell(self.cell_name)
+        placed, shapes, _ = self.plan
+        cell = layout.create_cell(self.cell_name)
+        for record, trans in placed:
+            cell.insert(db.DCellInstArray(record.draw(layout).cell_index(), trans))
+        paint = Painter(self.kit, layout, cell)
+        for layer, drawn in shapes:
+            paint.box(layer, drawn)
+        return cell
+
+    def subckt(self):
+        switch_n, switch_p, select_n, select_p = self.devices
+        lines = [f".subckt {self.cell_name} {' '.join(self.ports)}",
+                 f"X0 SELB SEL VSS VSS {select_n.cell_name}",
+                 f"X1 SELB SEL VDD VDD {select_p.cell_name}",
+                 f"X2 OUT SELB IN0 VSS {switch_n.cell_name}",
+                 f"X3 OUT SEL IN0 VDD {switch_p.cell_name}",
+                 f"X4 OUT SEL IN1 VSS {switch_n.cell_name}",
+                 f"X5 OUT SELB IN1 VDD {switch_p.cell_name}"]
         return lines + [".ends"]

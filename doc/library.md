@@ -21,8 +21,14 @@ Every primitive is a frozen dataclass that holds its kit, its sizes, its nets (i
 |---|---|---|
 | `MosFingers` | D, G, S, B | kind (nmos or pmos), fingers, w, l |
 | `Inverter` | A, Y, VDD, VSS | nmos and pmos, each with fingers, w and l |
+| `TransmissionGatePair` | IN0, IN1, OUT, SEL, VDD, VSS | nmos, pmos and inverter, each with fingers, w and l (the inverter as nmos and pmos) |
+| `MosCapArray` | G, B | rows, columns, fingers, w, l |
+| `MimCapArray` | TOP, BOTTOM | rows, columns, w, l |
+| `Resistor` | PLUS, MINUS, B | segments, w, l |
 
-Rule values, layers and device limits reach the records only through the `Kit` object that the tiler passes in. The SG13G2 tables live in `viefold/kits/ihp_sg13g2.py`, named as in the kit's KLayout DRC deck, and a test compares each value with the deck's own rule files. A second kit is a new file in `viefold/kits/` and one line in `viefold.kit.KITS`.
+The passives and the switch pair, with their layouts and nominal values, are described in the note "Passives and switches".
+
+Rule values, layers, device limits and the passives' model figures reach the records only through the `Kit` object that the tiler passes in. The SG13G2 tables live in `viefold/kits/ihp_sg13g2.py`, named as in the kit's KLayout DRC deck, and a test compares each value with the deck's own rule files. A second kit is a new file in `viefold/kits/` and one line in `viefold.kit.KITS`.
 
 The finger layout is derived from the rules. For example the source/drain length between two gates is a contact plus Cnt.f on each side (0.38 µm), the gate bar sits Cnt.d short of M1.b above the active so that its Metal1 strap clears the drain stripes (0.11 µm), and the body tap sits far enough below the active for the tap's pSD to clear an NFET gate by pSD.j (0.33 µm).
 
