@@ -8,5 +8,6 @@ CI must end within 60 minutes on two cores (DR-6). The run below was made on a f
 |---|---|---|---|
 | 2026-12-23 | 10 cells (six inverters, four lone MOS devices), no spec bench | 2 | 25 s |
 | 2026-12-23 | the same cells, the vm bench at seven corners for the vm3 row, two faults | 2 | 55 s |
+| 2026-12-23 | 20 cells (the passives and switch pairs added, LEF for every cell) | 2 | 61 s |
 
 The whole emitter will add the pulse, tuning, mismatch, test-path and spectrum benches, which the plan estimates at about 40 minutes on two cores. Each issue that adds a bench renews this table.
