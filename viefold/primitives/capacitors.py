@@ -13,7 +13,7 @@ EPSILON_0 = 8.8541878128e-12  # F/m
 
 
 def device_data(kit, device):
-    table = getattr(kit, "passives", {})
+    table = kit.passives
     if device not in table:
         raise BuildError(f"kit {kit.name} has no capacitance data for {device}")
     return table[device]
