@@ -6,7 +6,7 @@ from functools import cached_property
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import BuildError, Painter, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import BuildError, FlatCell, Painter, count, fmt, length, orientation, spread, um
 from viefold.primitives.mos import MosFingers, box, geometry
 
 EPSILON_0 = 8.8541878128e-12  # F/m
@@ -161,7 +161,7 @@ class MosCapArray:
 
 
 @dataclass(frozen=True)
-class MimCapArray:
+class MimCapArray(FlatCell):
     """cap_cmim units in rows and columns on one Metal5 bottom plate and one TopMetal1 top plate."""
 
     ROLES = ("TOP", "BOTTOM")
@@ -258,24 +258,6 @@ class MimCapArray:
         shapes += [("Metal5", bottom), ("TopMetal1", top)]
         pins = {"TOP": ("TopMetal1", top), "BOTTOM": ("Metal5", bottom)}
         return shapes, pins
-
-    def pins(self):
-        return self.plan[1]
-
-    def bbox(self):
-        outline = db.DBox()
-        for _, drawn in self.plan[0]:
-            outline += drawn
-        return outline
-
-    def draw(self, layout):
-        if layout.has_cell(self.cell_name):
-            return layout.cell(self.cell_name)
-        cell = layout.create_cell(self.cell_name)
-        paint = Painter(self.kit, layout, cell)
-        for layer, drawn in self.plan[0]:
-            paint.box(layer, drawn)
-        return cell
 
     # netlist: one kit device a unit, top plate first
     def subckt(self):

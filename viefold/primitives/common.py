@@ -65,3 +65,25 @@ class Painter:
     def box(self, layer, box):
         index = self.layout.layer(*self.kit.layer(layer))
         self.cell.shapes(index).insert(box)
+
+
+class FlatCell:
+    """Pins, outline and drawing of a record whose plan is (shapes, pins) with no child cells."""
+
+    def pins(self):
+        return self.plan[1]
+
+    def bbox(self):
+        outline = db.DBox()
+        for _, drawn in self.plan[0]:
+            outline += drawn
+        return outline
+
+    def draw(self, layout):
+        if layout.has_cell(self.cell_name):
+            return layout.cell(self.cell_name)
+        cell = layout.create_cell(self.cell_name)
+        paint = Painter(self.kit, layout, cell)
+        for layer, drawn in self.plan[0]:
+            paint.box(layer, drawn)
+        return cell

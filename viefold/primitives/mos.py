@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import ORIENTATIONS, BuildError, Painter, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import ORIENTATIONS, BuildError, FlatCell, Painter, count, fmt, length, orientation, spread, um
 
 
 @lru_cache(maxsize=None)
@@ -37,7 +37,7 @@ def box(kit, x0, y0, x1, y1):
 
 
 @dataclass(frozen=True)
-class MosFingers:
+class MosFingers(FlatCell):
     """One thin-oxide MOS with fingers, its gate bar, straps and body tap."""
 
     ROLES = ("D", "G", "S", "B")
@@ -201,24 +201,6 @@ class MosFingers:
         layers = {"D": "Metal2"}
         pins = {role: (layers.get(role, "Metal1"), pins[role]) for role in self.ROLES}
         return shapes, pins
-
-    def pins(self):
-        return self.plan[1]
-
-    def bbox(self):
-        outline = db.DBox()
-        for _, drawn in self.plan[0]:
-            outline += drawn
-        return outline
-
-    def draw(self, layout):
-        if layout.has_cell(self.cell_name):
-            return layout.cell(self.cell_name)
-        cell = layout.create_cell(self.cell_name)
-        paint = Painter(self.kit, layout, cell)
-        for layer, drawn in self.plan[0]:
-            paint.box(layer, drawn)
-        return cell
 
     # netlist
     def subckt(self):

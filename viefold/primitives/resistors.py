@@ -6,11 +6,11 @@ from functools import cached_property
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import BuildError, Painter, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import BuildError, FlatCell, count, fmt, length, orientation, spread, um
 
 
 @dataclass(frozen=True)
-class Resistor:
+class Resistor(FlatCell):
     """Straight rppd segments side by side, joined head to head in Metal1, with a substrate tap below."""
 
     ROLES = ("PLUS", "MINUS", "B")
@@ -142,24 +142,6 @@ class Resistor:
 
         pins = {"PLUS": ("Metal1", heads[0]["bottom"]), "MINUS": ("Metal1", heads[-1][last]), "B": ("Metal1", rail)}
         return shapes, pins
-
-    def pins(self):
-        return self.plan[1]
-
-    def bbox(self):
-        outline = db.DBox()
-        for _, drawn in self.plan[0]:
-            outline += drawn
-        return outline
-
-    def draw(self, layout):
-        if layout.has_cell(self.cell_name):
-            return layout.cell(self.cell_name)
-        cell = layout.create_cell(self.cell_name)
-        paint = Painter(self.kit, layout, cell)
-        for layer, drawn in self.plan[0]:
-            paint.box(layer, drawn)
-        return cell
 
     # netlist
     def subckt(self):
