@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 DESIGN := designs/uwb_emitter/cells.py
 CONFIG := signoff/uwb_emitter.toml
 
-.PHONY: all setup test-setup views check-netlists signoff test clean
+.PHONY: all setup test-setup views check-netlists check-rings signoff test clean
 
 all: views signoff
 
@@ -26,6 +26,11 @@ views: setup
 check-netlists: views
 	$(PYTHON) -m viefold.netcompare --config $(CONFIG) --netlists build/netlist --references ref
 
+# fails on any failed ring, and when build/gds holds no GDS
+check-rings: views
+	@set -- build/gds/*.gds; [ -f "$$1" ] || { echo "check-rings: no GDS in build/gds" >&2; exit 1; }; \
+	$(PYTHON) -m viefold.ringcheck --require-zero "$$@"
+
 signoff: views
 	signoff run $(CONFIG)
 
@@ -33,6 +38,7 @@ test: test-setup views
 	@cd /tmp && $(abspath $(PYTHON)) -c 'import viefold; print("viefold imported from", viefold.__path__[0])'
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-netlists
+	$(MAKE) check-rings
 	signoff run $(CONFIG)
 
 clean:

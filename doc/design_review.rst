@@ -13,8 +13,9 @@ DR-15 and DR-16 from a review of a proposed oscillator change (M0's well on
 node 4), which the plan then turned down.
 
 So far only the foundation and the passives exist. The inverter cells,
-the MOS and MIM capacitor arrays (with two C1 candidates), the rppd resistors
-and the transmission-gate pairs pass DRC, LVS, extraction and LEF, and the
+the MOS and MIM capacitor arrays (with two C1 candidates), the rppd resistors,
+the transmission-gate pairs and the antenna-diode arrays in their guard rings
+pass DRC, LVS, extraction and LEF, and the
 switching-point bench holds VM3 at 0.6 V or more at all seven corners as a
 row of the project's own. Every other cover below is marked (planned), and each planned
 part stands in signoff/pending.
@@ -144,7 +145,9 @@ part stands in signoff/pending.
        perimeter of either polarity on a pad reads 0 µm.
      - VSS gets dantenna arrays to VCCB and to VCCA, each of at least 116 µm and in a
        guard ring. The ESD check names every pad net and fails one that lacks a polarity.
-     - esd_perimeter on uwb_emitter, with every pad net printed, and the halved-array
+     - the 8-finger diode arrays of 116.8 µm in closed, contacted rings (dant_f8,
+       dpant_f8), the guard-ring check on every built GDS and its removed-contact fault.
+       esd_perimeter on uwb_emitter, with every pad net printed, and the halved-array
        fault (planned)
    * - DR-13
      - high

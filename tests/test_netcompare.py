@@ -183,6 +183,50 @@ def test_garbled_passive_is_an_error(ref, cell, words):
         assert words in result.messages[0], result.report()
 
 
+# antenna diodes: each polarity's total area and perimeter, anode first
+DIODES = CASES / "diode_netlist.spice"
+
+
+@both_orders
+@pytest.mark.parametrize("ref", ["diode_ref", "diode_ref_m", "diode_ref_w_plus0p8", "diode_ref_w_minus0p8",
+                                 "diode_ref_p_plus0p8", "diode_ref_p_minus0p8"])
+def test_diode_fingers_match_flat_and_inside_tolerance(ref, reverse):
+    result = run(ref, DIODES, "diode_cell", reverse)
+    assert result.ok, result.report()
+
+
+@both_orders
+@pytest.mark.parametrize("ref,model,param", [("diode_ref_w_plus1p2", "DANTENNA", "A"),
+                                             ("diode_ref_w_minus1p2", "DANTENNA", "A"),
+                                             ("diode_ref_p_plus1p2", "DPANTENNA", "P"),
+                                             ("diode_ref_p_minus1p2", "DPANTENNA", "P")])
+def test_diode_size_off_1p2_percent_fails(ref, model, param, reverse):
+    result = run(ref, DIODES, "diode_cell", reverse)
+    assert result.status == "mismatch", result.report()
+    assert shows_size(result, model, param), result.report()
+
+
+@both_orders
+@pytest.mark.parametrize("ref,words", [("diode_ref_swapped", "(DANTENNA): ANODE netlist"),
+                                       ("diode_ref_one_swapped", "DPANTENNA (ANODE=VCCB CATHODE=PAD"),
+                                       ("diode_ref_polarity", "DPANTENNA (ANODE=VSS CATHODE=PAD")])
+def test_diode_turned_round_or_of_the_other_polarity_fails(ref, words, reverse):
+    result = run(ref, DIODES, "diode_cell", reverse)
+    assert result.status == "mismatch", result.report()
+    assert any(words in message for message in result.messages), result.report()
+
+
+@pytest.mark.parametrize("ref,words", [
+    ("garbled_diode_missing_l", "dantenna without l="),
+    ("garbled_diode_nodes", "dpantenna needs 2 nodes, got 3"),
+])
+def test_garbled_diode_is_an_error(ref, words):
+    for reverse in (False, True):
+        result = run(ref, DIODES, "diode_cell", reverse)
+        assert result.error and result.exit_code == 2, result.report()
+        assert words in result.messages[0], result.report()
+
+
 # command line
 def cli(*args):
     return subprocess.run([sys.executable, "-m", "viefold.netcompare", *map(str, args)],

@@ -25,6 +25,7 @@ class Kit:
     dbu: float
     metals: tuple = ()
     passives: dict = field(default_factory=dict)
+    ring_pitch_max: float = None
 
     def layer(self, name):
         if name not in self.layers:

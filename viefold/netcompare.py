@@ -16,10 +16,13 @@ import klayout.db as kdb
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIM_MODELS = ("cap_cmim",)
 RESISTOR_MODELS = ("rppd",)
-KIT_DEVICES = MOS_MODELS + MIM_MODELS + RESISTOR_MODELS
-NODES = {"mos": 4, "mim": 2, "resistor": 3}
+DIODE_MODELS = ("dantenna", "dpantenna")
+KIT_DEVICES = MOS_MODELS + MIM_MODELS + RESISTOR_MODELS + DIODE_MODELS
+NODES = {"mos": 4, "mim": 2, "resistor": 3, "diode": 2}
 REQUIRED = ("W", "L")
-SWAPPABLE = {"mos": ("S", "D"), "resistor": ("A", "B"), "mim": ()}
+SWAPPABLE = {"mos": ("S", "D"), "resistor": ("A", "B"), "mim": (), "diode": ()}
+# terminals in the order of the kit's models: top plate first, anode first
+TERMINALS = {"mim": ("PLUS", "MINUS"), "diode": ("ANODE", "CATHODE")}
 
 # klayout takes a relative tolerance against the mean of both values.
 W_REL_TOL = 0.01
@@ -45,6 +48,8 @@ def _kind(model: str) -> str | None:
         return "mim"
     if model in RESISTOR_MODELS:
         return "resistor"
+    if model in DIODE_MODELS:
+        return "diode"
     return None
 
 
@@ -60,6 +65,14 @@ def _mim_params(values: dict[str, float]) -> dict[str, float]:
             "P": 2 * (values["W"] + values["L"]) * multiplier * 1e6}
 
 
+def _diode_params(values: dict[str, float]) -> dict[str, float]:
+    # The kit's model takes only w and l, with DEV_A = w l and DEV_P = 2 (w + l).
+    # Parallel fingers add both, and m multiplies them.
+    multiplier = values.get("M", 1.0)
+    return {"A": values["W"] * values["L"] * multiplier * 1e12,
+            "P": 2 * (values["W"] + values["L"]) * multiplier * 1e6}
+
+
 def _resistor_params(values: dict[str, float]) -> dict[str, float]:
     # R holds the body's squares, so segments add in series and divide in
     # parallel. Each bend adds to the length as in the kit's model.
@@ -69,11 +82,11 @@ def _resistor_params(values: dict[str, float]) -> dict[str, float]:
     return {"R": length / width / values.get("M", 1.0)}
 
 
-class _ParallelMim(kdb.GenericDeviceCombiner):
-    """Joins two MIM units only when both plates meet the same nets.
+class _ParallelSameWay(kdb.GenericDeviceCombiner):
+    """Joins two MIM units or diodes only when each terminal meets the same net.
 
-    klayout's own capacitor joins units with swapped plates as well, which
-    would hide a unit drawn upside down.
+    klayout's own capacitor and diode join units with swapped plates as well,
+    which would hide a unit drawn upside down or a diode turned round.
     """
 
     def combine_devices(self, first, second):
@@ -97,12 +110,12 @@ def _new_class(kind: str, model: str) -> kdb.DeviceClass:
         cls = _RES()
     else:
         cls = kdb.DeviceClass()
-        for terminal in ("PLUS", "MINUS"):
+        for terminal in TERMINALS[kind]:
             cls.add_terminal(kdb.DeviceTerminalDefinition(terminal))
         cls.add_parameter(kdb.DeviceParameterDefinition("A", "area (um2)", 0.0, True))
         cls.add_parameter(kdb.DeviceParameterDefinition("P", "perimeter (um)", 0.0, True))
         # the class owns its combiner, so each class gets a new one
-        cls.combiner = _ParallelMim()
+        cls.combiner = _ParallelSameWay()
         cls.supports_parallel_combination = True
         cls.supports_serial_combination = False
     cls.name = model
@@ -119,7 +132,7 @@ def _tolerances(kind: str, cls: kdb.DeviceClass) -> kdb.EqualDeviceParameters:
             + kdb.EqualDeviceParameters(cls.parameter_id("P"), 0.0, PERIMETER_REL_TOL))
 
 
-PARAMS = {"mos": _mos_params, "mim": _mim_params, "resistor": _resistor_params}
+PARAMS = {"mos": _mos_params, "mim": _mim_params, "resistor": _resistor_params, "diode": _diode_params}
 
 
 # result
@@ -397,10 +410,11 @@ def _device_diff(xref, netlist_device: kdb.Device, reference_device: kdb.Device)
     cls = netlist_device.device_class()
     diffs = []
     for param in cls.parameter_definitions():
-        netlist_value = netlist_device.parameter(param.id())
-        reference_value = reference_device.parameter(param.id())
+        # values equal to six digits, such as sums of other fingers, are left out
+        netlist_value = f"{netlist_device.parameter(param.id()):.6g}"
+        reference_value = f"{reference_device.parameter(param.id()):.6g}"
         if param.is_primary and netlist_value != reference_value:
-            diffs.append(f"{param.name} {netlist_value:.6g} vs {reference_value:.6g}")
+            diffs.append(f"{param.name} {netlist_value} vs {reference_value}")
 
     # Swappable terminals (drain and source, a resistor's ends) are compared
     # as a group, because the comparer may pair them either way round.

@@ -87,6 +87,37 @@ def mimcap(ports, rows, columns, w, l):
     return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
 
 
+def diodes(kind, ports, fingers, w, l, pitch):
+    # a dantenna's ring is the substrate, so its SUB is the ring net too
+    pad, ring = ports[:2]
+    entry = {
+        "name": "esd",
+        "primitive": "DiodeArray",
+        "kind": kind,
+        "fingers": fingers,
+        "w": w,
+        "l": l,
+        "pitch": pitch,
+        "orientation": "R0",
+        "nets": {"PAD": pad, "RING": ring, "SUB": ports[-1]},
+    }
+    return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
+
+
+def guard_ring(kind, net, width, height, pitch):
+    entry = {
+        "name": "ring",
+        "primitive": "GuardRing",
+        "kind": kind,
+        "width": width,
+        "height": height,
+        "pitch": pitch,
+        "orientation": "R0",
+        "nets": {"RING": net},
+    }
+    return {"kit": KIT, "ports": [net], "rows": [[entry]]}
+
+
 BLOCKS = {
     # ring inverters 1 and 2: weak NMOS, strong PMOS
     "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.3, 0.13), (10, 3.0, 0.13),
@@ -121,4 +152,11 @@ BLOCKS = {
     # candidates for C1 at node 4, about 50 fF each
     "c1_mos": moscap(("N4", "VSS"), 1, 2, 1, 1.8, 0.9),
     "c1_mim": mimcap(("N4", "VSS"), 1, 1, 5.75, 5.75),
+    # pad ESD diodes, each array in its guard ring; eight fingers of 1 x 6.3 um give 116.8 um of perimeter
+    "dant_f2": diodes("dantenna", ("PAD", "VSS"), 2, 1.0, 6.3, 0.5),
+    "dant_f8": diodes("dantenna", ("PAD", "VSS"), 8, 1.0, 6.3, 0.5),
+    "dpant_f2": diodes("dpantenna", ("PAD", "VCCB", "VSS"), 2, 1.0, 6.3, 0.5),
+    "dpant_f8": diodes("dpantenna", ("PAD", "VCCB", "VSS"), 8, 1.0, 6.3, 0.5),
+    # a lone substrate ring around a clear opening
+    "ring_bare": guard_ring("ptap", "VSS", 5.0, 5.0, 0.5),
 }

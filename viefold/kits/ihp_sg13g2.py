@@ -36,6 +36,7 @@ LAYERS = {
     "SalBlock": (28, 0),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
+    "Recog.diode": (99, 31),
 }
 
 # um, named as in the kit's KLayout DRC deck
@@ -95,6 +96,14 @@ RULES = {
     "Rppd.c": 0.20,
     "Rppd.d": 0.18,
     "Rppd.e": 0.50,
+    "Act.e": 0.15,
+    "Cnt.b1": 0.20,
+    "V1.b1": 0.29,
+    "M1.e": 0.22,
+    "pSD.a": 0.31,
+    "pSD.l": 0.25,
+    "LU.a": 20.0,
+    "LU.b": 20.0,
 }
 
 # thin-oxide MOS models and their smallest drawn sizes
@@ -121,10 +130,19 @@ PASSIVES = {
     "cap_cmim": {"model": "cap_cmim", "area": 1.5e-15, "perimeter": 40e-18, "via_space": 0.84},
     # MOS capacitor: toxo (m, with the mos_tt factor of 1) and epsroxo of the model card sg13g2_lv_nmos_psp
     "sg13_lv_nmos": {"model": "sg13_lv_nmos", "toxo": 2.2404e-9, "epsroxo": 3.9},
+    # Antenna diodes: the smallest w and l (um) and the diode recognition layer's overlap of the active (um),
+    # as dantenna_minW, dantenna_minL and dantenna_dov (and the dpantenna ones) in the technology table of
+    # the kit's SG13_dev PCells. The ngspice models take w and l and derive area and perimeter from them.
+    "dantenna": {"model": "dantenna", "w_min": 0.48, "l_min": 0.48, "recognition": 0.02},
+    "dpantenna": {"model": "dpantenna", "w_min": 0.48, "l_min": 0.48, "recognition": 0.02},
 }
+
+# Guard rings: the largest contact pitch (um) that a ring may be given. It is the project's limit, not
+# the kit's, and the guard-ring check reads it from here too.
+RING_PITCH_MAX = 0.54
 
 # routing metals, bottom up, as the technology LEF names them
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 KIT = Kit(name="ihp-sg13g2", layers=LAYERS, rules=RULES, mos=MOS, passives=PASSIVES, grid=0.005, dbu=0.001,
-          metals=METALS)
+          metals=METALS, ring_pitch_max=RING_PITCH_MAX)

@@ -2,7 +2,8 @@
 
 from viefold.primitives.capacitors import MimCapArray, MosCapArray
 from viefold.primitives.common import ORIENTATIONS, BuildError
+from viefold.primitives.diodes import DiodeArray, GuardRing
 from viefold.primitives.mos import Inverter, MosFingers, TransmissionGatePair
 from viefold.primitives.resistors import Resistor
 
-PRIMITIVES = {primitive.__name__: primitive for primitive in (MosFingers, Inverter, TransmissionGatePair, Resistor, MosCapArray, MimCapArray)}
+PRIMITIVES = {primitive.__name__: primitive for primitive in (MosFingers, Inverter, TransmissionGatePair, Resistor, MosCapArray, MimCapArray, DiodeArray, GuardRing)}

@@ -1,0 +1,11 @@
+* dpant_f8: eight dpantenna fingers of 1 x 6.3 um, p+ anode on PAD, cathode in the NWell, which the ntap ring ties to VCCB; the outer ptap ring ties the substrate to VSS
+.subckt dpant_f8 PAD VCCB VSS
+XD1 PAD VCCB dpantenna w=1u l=6.3u
+XD2 PAD VCCB dpantenna w=1u l=6.3u
+XD3 PAD VCCB dpantenna w=1u l=6.3u
+XD4 PAD VCCB dpantenna w=1u l=6.3u
+XD5 PAD VCCB dpantenna w=1u l=6.3u
+XD6 PAD VCCB dpantenna w=1u l=6.3u
+XD7 PAD VCCB dpantenna w=1u l=6.3u
+XD8 PAD VCCB dpantenna w=1u l=6.3u
+.ends

@@ -1,0 +1,7 @@
+* diode_cell, a dpantenna finger where the layout has a dantenna
+.subckt diode_cell PAD VCCB VSS
+XD1 VSS PAD dantenna w=1u l=6.3u
+XD2 VSS PAD dpantenna w=1u l=6.3u
+XD3 PAD VCCB dpantenna w=1u l=6.3u
+XD4 PAD VCCB dpantenna w=1u l=6.3u
+.ends

@@ -2,7 +2,7 @@
 
 Viefold is a Python layout-primitive library and array compiler for the IHP SG13G2 kit. A block is written as a placement description in Python: rows of primitives, each with its fingers, W, L, orientation and nets. Every primitive is one record that draws its own layout with klayout.db and writes its own netlist lines, so a 48-finger buffer has a netlist that matches its geometry.
 
-Its first design is an impulse-radio UWB emitter after "A 65 nm CMOS Ultra-Low-Power Impulse Radio-Ultra-Wideband Emitter for Short-Range Indoor Localization" (Jazairli and Flandre, 2015). A current-starved ring oscillator sets the pulse repetition frequency, a fast-fall buffer fires the pulse, and an analog output pad with ESD diodes drives a 50 Ω load. Today the library draws multi-finger MOS devices and inverters, and the emitter's inverter cells pass DRC, LVS and extraction. The rest of the emitter is listed as open in `signoff/pending`.
+Its first design is an impulse-radio UWB emitter after "A 65 nm CMOS Ultra-Low-Power Impulse Radio-Ultra-Wideband Emitter for Short-Range Indoor Localization" (Jazairli and Flandre, 2015). A current-starved ring oscillator sets the pulse repetition frequency, a fast-fall buffer fires the pulse, and an analog output pad with ESD diodes drives a 50 Ω load. Today the library draws multi-finger MOS devices and inverters, MOS and MIM capacitor arrays, rppd resistors, transmission-gate pairs, antenna-diode arrays and guard rings, and those cells pass DRC, LVS, extraction and LEF. The rest of the emitter is listed as open in `signoff/pending`.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | makes a Python environment for this checkout in `build/venv`, builds every GDS and netlist into `build/`, and runs the sign-off |
-| `make test` | adds pytest to that environment, builds every view, runs the unit tests, compares each cell's netlist with its reference netlist, and runs the whole sign-off |
+| `make test` | adds pytest to that environment, builds every view, runs the unit tests, compares each cell's netlist with its reference netlist, runs the guard-ring check on every GDS, and runs the whole sign-off |
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Nothing under `build/` is committed.
 
@@ -27,7 +27,7 @@ The project needs these tools on the PATH: KLayout with its Python module, Magic
 
 | Folder | Contents |
 |---|---|
-| `viefold/` | kit objects, primitive records, tiler, layout writer, netlister, build command, netlist comparer |
+| `viefold/` | kit objects, primitive records, tiler, layout writer, netlister, LEF writer, build command, netlist comparer, guard-ring check |
 | `designs/uwb_emitter/` | placement descriptions of the emitter's cells |
 | `ref/` | reference netlists, written from the circuit apart from the records |
 | `benches/` | ngspice decks and the hand calculation of inverter 3's switching point |

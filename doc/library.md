@@ -7,7 +7,7 @@ A block starts as a placement description: a Python file whose `BLOCKS` dict map
 The build runs in two passes so that a bad description leaves nothing behind.
 
 1. The tiler (`viefold.tiler.tile`) reads one block. It looks the kit up by the description's `kit` key, checks every name, size and net, builds one record for each entry and places the rows bottom to top, entries left to right, with the kit's NW.b1 well spacing between neighbours. It returns a `PlacedBlock`: each record with its transformation, every pin in the block's frame, the net map (net to entry and role) and the outline.
-2. Only when every requested block has been placed does the build write anything. The layout writer (`viefold.layout`), the netlister (`viefold.netlister`) and the LEF writer (`viefold.lef`) read the same `PlacedBlock`, so the GDS, the SPICE and the LEF (`build/lef/NAME.lef`) come from one reading of the description. The router and the guard-ring check will read it too.
+2. Only when every requested block has been placed does the build write anything. The layout writer (`viefold.layout`), the netlister (`viefold.netlister`) and the LEF writer (`viefold.lef`) read the same `PlacedBlock`, so the GDS, the SPICE and the LEF (`build/lef/NAME.lef`) come from one reading of the description. The router will read it too. The guard-ring check reads the written GDS.
 
 The LEF abstract is a `CLASS BLOCK` macro of the outline's size. Each port's pin lists every terminal box of its net, on that terminal's metal, and every other piece of metal is an obstruction on its layer. Ports whose names start with VDD or VCC are `USE POWER`, those starting with VSS or GND are `USE GROUND`, and the rest are signals.
 
