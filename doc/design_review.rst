@@ -89,7 +89,9 @@ part stands in signoff/pending.
        477 mV with a static PMOS of one eighth strength.
      - 48 fingers (584 mV with 2 Ω), a wide path from OUT to VSS, wire resistance in the
        extraction and the output PMOS off during the pulse.
-     - 48 fingers in inv_out. amplitude at five corners, resistance extracted (planned)
+     - 48 fingers in inv_out. wide_net with OUT and VSS at 4 µm and 1.52 Ω from OUT to
+       all drains, extracted with wire resistance. amplitude at five corners, resistance
+       extracted (planned)
    * - DR-9
      - medium
      - Returning VCCB after a stop holds a 2,000 µm clamp on for 0.7 µs at 0.96 A. Two

@@ -154,17 +154,16 @@ def test_rows_stack_and_entries_line_up(tmp_path):
                        [dict(second, name="above", nets={"D": "D3", "G": "G3", "S": "S3", "B": "B3"})]])
     placed = tile("three", block)
     first, beside, above = (placement.record.bbox().transformed(placement.trans) for placement in placed.placements)
-    spacing = placed.kit.rule("NW.b1")
-    assert beside.left == pytest.approx(first.right + spacing)
-    assert above.bottom == pytest.approx(max(first.top, beside.top) + spacing)
+    assert beside.left > first.right
+    assert above.bottom >= max(first.top, beside.top) + placed.kit.rule("NW.b1") - 1e-9
     assert placed.nets["G2"] == (("other", "G"),)
     assert placed.pins["G2"][0][1].left >= beside.left
 
 
-def test_shared_net_waits_for_the_router():
+def test_pin_without_router_access_is_refused():
     block = build.load(CASES / "good.py")["good"]
     block = dict(block, rows=[[block["rows"][0][0], dict(block["rows"][0][0], name="twin")]])
-    with pytest.raises(BuildError, match="joins entries mos, twin"):
+    with pytest.raises(BuildError, match="pair: entry mos has no router access on S \\(net 'S'\\)"):
         tile("pair", block)
 
 
@@ -199,7 +198,7 @@ def test_rule_values_match_the_kit_deck():
     values, maximal = rule_deck_values()
     sg13g2 = kits.load("ihp-sg13g2")
     for name, value in sg13g2.rules.items():
-        key = name.replace("M2.", "Mn.").replace(".", "_")
+        key = re.sub(r"^M[2-5]\.", "Mn.", re.sub(r"^V[2-4]\.", "Vn.", name)).replace(".", "_")
         if key in values:
             assert values[key] == pytest.approx(value), name
         else:

@@ -26,6 +26,7 @@ class Kit:
     metals: tuple = ()
     passives: dict = field(default_factory=dict)
     ring_pitch_max: float = None
+    spacings: dict = field(default_factory=dict)
 
     def layer(self, name):
         if name not in self.layers:

@@ -12,6 +12,10 @@ def draw(placed):
         child = placement.record.draw(layout)
         top.insert(db.DCellInstArray(child.cell_index(), placement.trans))
 
+    # rails, straps and routes
+    for layer, drawn in placed.wires:
+        top.shapes(layout.layer(*kit.layer(layer))).insert(drawn)
+
     # one label a port, on the first pin of its net
     for port in placed.ports:
         layer, drawn = placed.pins[port][0]

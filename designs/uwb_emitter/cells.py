@@ -160,3 +160,37 @@ BLOCKS = {
     # a lone substrate ring around a clear opening
     "ring_bare": guard_ring("ptap", "VSS", 5.0, 5.0, 0.5),
 }
+
+
+def stage(name, a, y, nmos, pmos, supplies=("VDD", "VSS")):
+    return {
+        "name": name,
+        "primitive": "Inverter",
+        "nmos": dict(zip(("fingers", "w", "l"), nmos)),
+        "pmos": dict(zip(("fingers", "w", "l"), pmos)),
+        "orientation": "R0",
+        "nets": {"A": a, "Y": y, "VDD": supplies[0], "VSS": supplies[1]},
+    }
+
+
+ROUTED = {
+    # three inverters in one row
+    "chain3": {"kit": KIT, "ports": ["A", "Y", "VDD", "VSS"], "nets": ["N1", "N2"],
+               "rows": [{"entries": [stage("inv1", "A", "N1", (1, 1.0, 0.13), (1, 2.0, 0.13)),
+                                     stage("inv2", "N1", "N2", (2, 1.0, 0.13), (2, 2.0, 0.13)),
+                                     stage("inv3", "N2", "Y", (4, 1.0, 0.13), (4, 2.0, 0.13))],
+                         "rails": {"bottom": "VSS", "top": "VDD"}}]},
+    # two rows on one VDD rail: N2 joins the rows, and VSS joins the outer rails across both channels
+    "rows2": {"kit": KIT, "ports": ["A", "Y", "VDD", "VSS"], "nets": ["N1", "N2", "N3"],
+              "rows": [{"entries": [stage("inv1", "A", "N1", (1, 1.0, 0.13), (1, 2.0, 0.13)),
+                                    stage("inv2", "N1", "N2", (2, 1.0, 0.13), (2, 2.0, 0.13))],
+                        "rails": {"bottom": "VSS", "top": "VDD"}},
+                       {"entries": [stage("inv3", "N2", "N3", (2, 1.0, 0.13), (2, 2.0, 0.13)),
+                                    stage("inv4", "N3", "Y", (1, 1.0, 0.13), (1, 2.0, 0.13))],
+                        "rails": {"bottom": "VDD", "top": "VSS"}, "flip": True}]},
+    # the output inverter with a wide OUT and VSS
+    "wide_net": {"kit": KIT, "ports": ["A", "OUT", "VCCB", "VSS"], "widths": {"OUT": 4.0, "VSS": 4.0},
+                 "rows": [{"entries": [stage("inv", "A", "OUT", (48, 1.0, 0.13), (8, 1.0, 0.13), ("VCCB", "VSS"))],
+                           "rails": {"bottom": "VSS", "top": "VCCB"}}]},
+}
+BLOCKS.update(ROUTED)

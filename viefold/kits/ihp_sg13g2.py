@@ -30,6 +30,7 @@ LAYERS = {
     "TopMetal2.text": (134, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
     "NWell": (31, 0),
     "MIM": (36, 0),
     "Vmim": (129, 0),
@@ -58,6 +59,7 @@ RULES = {
     "M1.b": 0.18,
     "M1.c1": 0.05,
     "M1.d": 0.09,
+    "M1.e": 0.22,
     "V1.a": 0.19,
     "V1.b": 0.22,
     "V1.c": 0.01,
@@ -67,6 +69,19 @@ RULES = {
     "M2.c1": 0.05,
     "M2.d": 0.144,
     "M2.e": 0.24,
+    "V2.a": 0.19,
+    "V2.b": 0.22,
+    "V2.b1": 0.29,
+    "V2.c": 0.005,
+    "V2.c1": 0.05,
+    "M3.a": 0.20,
+    "M3.b": 0.21,
+    "M3.c": 0.005,
+    "M3.c1": 0.05,
+    "M3.d": 0.144,
+    "M3.e": 0.24,
+    "M4.e": 0.24,
+    "M5.e": 0.24,
     "pSD.c": 0.18,
     "pSD.c1": 0.03,
     "pSD.d": 0.18,
@@ -74,6 +89,7 @@ RULES = {
     "pSD.i": 0.30,
     "pSD.j": 0.30,
     "NW.c": 0.31,
+    "NW.b": 0.62,
     "NW.d": 0.31,
     "NW.e": 0.24,
     "NW.f": 0.24,
@@ -90,7 +106,10 @@ RULES = {
     "Mim.g": 5625.0,
     "pSD.b": 0.31,
     "Sal.c": 0.20,
+    "EXTB.b": 0.31,
     "EXTB.c": 0.31,
+    "Sal.b": 0.42,
+    "TM1.b": 1.64,
     "Rppd.a": 0.50,
     "Rppd.b": 0.18,
     "Rppd.c": 0.20,
@@ -99,7 +118,6 @@ RULES = {
     "Act.e": 0.15,
     "Cnt.b1": 0.20,
     "V1.b1": 0.29,
-    "M1.e": 0.22,
     "pSD.a": 0.31,
     "pSD.l": 0.25,
     "LU.a": 20.0,
@@ -141,8 +159,31 @@ PASSIVES = {
 # the kit's, and the guard-ring check reads it from here too.
 RING_PITCH_MAX = 0.54
 
+# neighbour spacing in a row: the rule for each pair of layers that can face each other
+SPACINGS = {
+    ("Activ", "Activ"): "Act.b",
+    ("GatPoly", "GatPoly"): "Gat.b",
+    ("GatPoly", "Activ"): "Gat.d",
+    ("Cont", "Cont"): "Cnt.b",
+    ("Metal1", "Metal1"): "M1.e",
+    ("Via1", "Via1"): "V1.b",
+    ("Metal2", "Metal2"): "M2.e",
+    ("Via2", "Via2"): "V2.b",
+    ("Metal3", "Metal3"): "M3.e",
+    ("Metal4", "Metal4"): "M4.e",
+    ("Metal5", "Metal5"): "M5.e",
+    ("pSD", "pSD"): "pSD.b",
+    ("pSD", "Activ"): "pSD.d",
+    ("NWell", "NWell"): "NW.b1",
+    ("NWell", "Activ"): "NW.d",
+    ("SalBlock", "SalBlock"): "Sal.b",
+    ("EXTBlock", "EXTBlock"): "EXTB.b",
+    ("MIM", "MIM"): "Mim.b",
+    ("TopMetal1", "TopMetal1"): "TM1.b",
+}
+
 # routing metals, bottom up, as the technology LEF names them
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 KIT = Kit(name="ihp-sg13g2", layers=LAYERS, rules=RULES, mos=MOS, passives=PASSIVES, grid=0.005, dbu=0.001,
-          metals=METALS, ring_pitch_max=RING_PITCH_MAX)
+          metals=METALS, ring_pitch_max=RING_PITCH_MAX, spacings=SPACINGS)

@@ -36,6 +36,13 @@ def box(kit, x0, y0, x1, y1):
     return db.DBox(kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1))
 
 
+@lru_cache(maxsize=None)
+def access_pad(kit):
+    """The Metal2 pad of a router via stack on a Metal1 pin: Via1 inside V1.c1, long enough for M2.d."""
+    width = kit.snap_up(kit.rule("V1.a") + 2 * kit.rule("V1.c1"))
+    return SimpleNamespace(width=width, height=kit.snap_up(kit.rule("M2.d") / width))
+
+
 @dataclass(frozen=True)
 class MosFingers(FlatCell):
     """One thin-oxide MOS with fingers, its gate bar, straps and body tap."""
@@ -202,6 +209,18 @@ class MosFingers(FlatCell):
         pins = {role: (layers.get(role, "Metal1"), pins[role]) for role in self.ROLES}
         return shapes, pins
 
+    def access(self):
+        """Boxes where the router may drop a via stack onto each role's pin."""
+        pins = {role: drawn for role, (_, drawn) in self.plan[1].items()}
+        gate, drain = pins["G"], pins["D"]
+        # the gate pad sits above the strap, M2.b clear of the drain strap
+        bottom = self.kit.snap_up(drain.top + self.kit.rule("M2.b"))
+        boxes = {"D": drain, "B": pins["B"],
+                 "G": db.DBox(gate.left, bottom, gate.right, bottom + access_pad(self.kit).height)}
+        if self.merged:
+            boxes["S"] = pins["S"]
+        return boxes
+
     # netlist
     def subckt(self):
         body = "S" if self.merged else "B"
@@ -280,9 +299,15 @@ class Inverter:
         low = {role: drawn for role, (_, drawn) in lower.pins().items()}
         high = {role: drawn.transformed(upper_trans) for role, (_, drawn) in upper.pins().items()}
 
-        gate = db.DBox(max(low["G"].left, high["G"].left), low["G"].bottom,
-                       min(low["G"].right, high["G"].right), high["G"].top)
+        # the gate join reaches far enough right for a router pad clear of the drain join, and one
+        # Metal3 pitch right of a riser on the output's left end
         left = min(low["D"].left, high["D"].left)
+        pad = access_pad(self.kit)
+        rule = self.kit.rule
+        output_riser = rule("V2.a") / 2 + rule("V2.c1") + rule("M3.a") / 2 + rule("M3.e")
+        reach = self.kit.snap_up(left + max(rule("M2.a") + rule("M2.b") + pad.width, output_riser + 2 * pad.width))
+        gate = db.DBox(max(low["G"].left, high["G"].left), low["G"].bottom,
+                       max(min(low["G"].right, high["G"].right), reach), high["G"].top)
         joins = [db.DBox(left, low["D"].bottom, left + self.kit.rule("M2.a"), high["D"].top),
                  db.DBox(left, low["D"].bottom, low["D"].right, low["D"].top),
                  db.DBox(left, high["D"].bottom, high["D"].right, high["D"].top)]
@@ -293,6 +318,16 @@ class Inverter:
 
     def pins(self):
         return self.plan[2]
+
+    def access(self):
+        """Boxes where the router may drop a via stack onto each role's pin."""
+        _, shapes, pins = self.plan
+        gate = pins["A"][1]
+        middle = (gate.bottom + gate.top) / 2
+        pad = access_pad(self.kit)
+        x0 = self.kit.snap_up(shapes[1][1].right + self.kit.rule("M2.b"))
+        return {"A": db.DBox(x0, middle - pad.height / 2, gate.right, middle + pad.height / 2),
+                "Y": pins["Y"][1], "VDD": pins["VDD"][1], "VSS": pins["VSS"][1]}
 
     def bbox(self):
         lower, upper = self.devices

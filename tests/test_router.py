@@ -1,0 +1,205 @@
+import itertools
+import random
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from viefold import build, kit as kits, wireres
+from viefold.router import assign_tracks
+from viefold.tiler import tile
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "routing"
+BLOCKS = build.load(ROOT / "designs/uwb_emitter/cells.py")
+SG13G2 = kits.load("ihp-sg13g2")
+SPACE = 0.24
+
+
+def views(folder):
+    return sorted(path.name for path in Path(folder).rglob("*") if path.is_file())
+
+
+def clear(spans, tracks, spacing):
+    """True when no two nets on one track come closer than spacing."""
+    for first, second in itertools.combinations(spans, 2):
+        if tracks[first] == tracks[second]:
+            (a0, a1), (b0, b1) = spans[first], spans[second]
+            if min(a1, b1) + spacing > max(a0, b0) + 1e-9:
+                return False
+    return True
+
+
+# track assignment
+@pytest.mark.parametrize("order", [("P", "Q"), ("Q", "P")])
+def test_overlapping_nets_take_two_tracks(order):
+    spans = dict(zip(order, [(0.0, 5.0), (3.0, 8.0)]))
+    tracks = assign_tracks(spans, SPACE)
+    assert tracks["P"] != tracks["Q"]
+    assert sorted(tracks.values()) == [0, 1]
+
+
+@pytest.mark.parametrize("order", [("P", "Q"), ("Q", "P")])
+def test_apart_nets_share_a_track(order):
+    spans = dict(zip(order, [(0.0, 5.0), (5.0 + SPACE, 8.0)]))
+    assert assign_tracks(spans, SPACE) == {"P": 0, "Q": 0}
+
+
+@pytest.mark.parametrize("order", [("P", "Q"), ("Q", "P")])
+def test_touching_spans_take_two_tracks(order):
+    spans = dict(zip(order, [(0.0, 5.0), (5.0, 8.0)]))
+    tracks = assign_tracks(spans, SPACE)
+    assert tracks["P"] != tracks["Q"]
+
+
+@pytest.mark.parametrize("order", [("P", "Q"), ("Q", "P")])
+def test_one_grid_step_short_of_the_spacing_takes_two_tracks(order):
+    spans = dict(zip(order, [(0.0, 5.0), (5.0 + SPACE - 0.005, 8.0)]))
+    tracks = assign_tracks(spans, SPACE)
+    assert tracks["P"] != tracks["Q"]
+
+
+def test_nested_span_takes_its_own_track():
+    tracks = assign_tracks({"OUTER": (0.0, 10.0), "INNER": (2.0, 3.0), "LATE": (11.0, 12.0)}, SPACE)
+    assert tracks["OUTER"] != tracks["INNER"]
+    assert tracks["LATE"] == 0
+
+
+def test_random_spans_never_share_a_track_where_they_overlap():
+    draw = random.Random(20261223)
+    for _ in range(200):
+        spans = {}
+        for index in range(draw.randint(1, 12)):
+            start = round(draw.uniform(0, 20), 3)
+            spans[f"N{index}"] = (start, round(start + draw.uniform(0.3, 8), 3))
+        tracks = assign_tracks(spans, SPACE)
+        assert clear(spans, tracks, SPACE)
+        # left-edge is optimal: as many tracks as spans that meet at one point
+        points = sorted({start for start, _ in spans.values()})
+        density = max(sum(1 for start, end in spans.values() if start <= point < end + SPACE) for point in points)
+        assert max(tracks.values()) + 1 == density
+
+
+# refused descriptions
+REFUSED = {
+    "single_terminal": ["bad: net 'N9' has only one terminal (inv2 Y) and is not a port"],
+    "narrow_width": ["bad: net N1: width 0.195 um is below the kit's minimum of 0.2 um"],
+    "too_many_tracks": ["bad, row 0: its channel needs 17 tracks, more than the 16 it may hold",
+                        "net 'N16' finds no track"],
+}
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_refused_routing_writes_nothing(case, tmp_path, capsys):
+    assert build.main([str(CASES / f"{case}.py"), "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    for words in REFUSED[case]:
+        assert words in error
+    assert "nothing written" in error
+    assert views(tmp_path) == []
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_good_twin_of_each_refused_case_builds(case):
+    tile("good", build.load(CASES / f"{case}.py")["good"])
+
+
+def test_every_routing_case_file_is_listed():
+    assert {path.stem for path in CASES.glob("*.py")} == set(REFUSED)
+
+
+# rows and rails
+def test_rails_run_the_whole_row():
+    placed = tile("chain3", BLOCKS["chain3"])
+    rails = [drawn for layer, drawn in placed.pins["VDD"][:1] + placed.pins["VSS"][:1]]
+    for rail in rails:
+        assert rail.left <= placed.outline.left + 1e-9
+        for placement in placed.placements:
+            box = placement.record.bbox().transformed(placement.trans)
+            assert rail.left <= box.left and rail.right >= box.right
+
+
+def test_neighbours_keep_nwell_spacing_not_a_fixed_gap():
+    placed = tile("chain3", BLOCKS["chain3"])
+    wells = []
+    for placement in placed.placements:
+        layout = db.Layout()
+        cell = placement.record.draw(layout)
+        index = layout.find_layer(*SG13G2.layer("NWell"))
+        wells.append(cell.dbbox_per_layer(index).transformed(placement.trans))
+    gaps = [right.left - left.right for left, right in zip(wells, wells[1:])]
+    for gap in gaps:
+        assert gap >= SG13G2.rule("NW.b1") - 1e-9
+        assert gap <= SG13G2.rule("NW.b1") + 0.01
+
+
+def test_flipped_row_shares_its_rail():
+    placed = tile("rows2", BLOCKS["rows2"])
+    rails = [drawn for layer, drawn in placed.pins["VDD"] if layer == "Metal1" and drawn.width() > 5]
+    assert len(rails) == 1
+
+
+def test_router_leaves_the_netlist_alone(tmp_path):
+    _, spice, _ = build.write(tile("chain3", BLOCKS["chain3"]), tmp_path)
+    lines = [line for line in spice.read_text().splitlines() if line.startswith("X")]
+    top = [line.split() for line in lines if line.split()[-1].startswith("inv_")]
+    assert [words[1:5] for words in top[-3:]] == [["A", "N1", "VDD", "VSS"], ["N1", "N2", "VDD", "VSS"],
+                                                   ["N2", "Y", "VDD", "VSS"]]
+
+
+def test_wide_net_is_drawn_at_its_width():
+    placed = tile("wide_net", BLOCKS["wide_net"])
+    layer, track = placed.pins["OUT"][0]
+    assert layer == "Metal2" and track.height() == pytest.approx(4.0)
+    risers = [drawn for layer, drawn in placed.wires if layer == "Metal3"]
+    assert risers and all(riser.width() == pytest.approx(4.0) for riser in risers)
+    assert sum(1 for layer, _ in placed.wires if layer == "Via2") > 50
+
+
+# wire resistance
+def test_ladder_resistance_matches_hand_sum(capsys):
+    # OUT - 1 ohm - a - 2 ohm - b, with 4 ohm from OUT to b: a sees 1 || 6 = 0.857 ohm, b sees 3 || 4 = 1.714 ohm
+    code = wireres.main([str(CASES.parent / "wireres" / "ladder.spice"), "--cell", "ladder", "--net", "OUT:nfet"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "r_out_max_ohm = 1.71429" in out
+    assert "r_out_min_ohm = 0.857143" in out
+
+
+@pytest.mark.parametrize("name", ["ladder", "ladder_swapped"])
+def test_worst_terminal_in_both_orders(name, capsys):
+    assert wireres.main([str(CASES.parent / "wireres" / f"{name}.spice"), "--cell", "ladder",
+                         "--net", "OUT:nfet"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "r_out_max_ohm = 1.71429" in lines
+    assert lines.index(next(line for line in lines if "__b)" in line)) > lines.index(
+        next(line for line in lines if "__a)" in line))
+
+
+def test_parallel_resistance_ties_every_terminal(capsys):
+    # a and b tied: OUT - 1 ohm - a, OUT - 4 ohm - b, a - 2 ohm - b shorted: 1 || 4 = 0.8 ohm
+    assert wireres.main([str(CASES.parent / "wireres" / "ladder.spice"), "--cell", "ladder",
+                         "--net", "OUT:nfet"]) == 0
+    assert "r_out_all_ohm = 0.8" in capsys.readouterr().out
+
+
+def test_ngspice_check_agrees(capsys):
+    assert wireres.main([str(CASES.parent / "wireres" / "ladder.spice"), "--cell", "ladder",
+                         "--net", "OUT:nfet", "--check"]) == 0
+    assert "r_out_max_spice_ohm = 1.71429" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name,args,words", [
+    ("missing", ["--net", "OUT:nfet"], "no such netlist"),
+    ("ladder", ["--net", "OUT"], "is not PORT:MODEL"),
+    ("ladder", ["--net", "NOPE:nfet"], "NOPE is not a port"),
+    ("ladder", ["--net", "OUT:pfet"], "no pfet terminal on net OUT"),
+    ("garbled_value", ["--net", "OUT:nfet"], "'1x2' is not a number"),
+    ("open_terminal", ["--net", "OUT:nfet"], "no resistive path to the port"),
+    ("short_line", ["--net", "OUT:nfet"], "is short"),
+])
+def test_bad_input_fails(name, args, words, capsys):
+    assert wireres.main([str(CASES.parent / "wireres" / f"{name}.spice"), "--cell", "ladder"] + args) == 2
+    captured = capsys.readouterr()
+    assert words in captured.err
+    assert "r_out" not in captured.out

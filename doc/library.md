@@ -6,8 +6,8 @@ A block starts as a placement description: a Python file whose `BLOCKS` dict map
 
 The build runs in two passes so that a bad description leaves nothing behind.
 
-1. The tiler (`viefold.tiler.tile`) reads one block. It looks the kit up by the description's `kit` key, checks every name, size and net, builds one record for each entry and places the rows bottom to top, entries left to right, with the kit's NW.b1 well spacing between neighbours. It returns a `PlacedBlock`: each record with its transformation, every pin in the block's frame, the net map (net to entry and role) and the outline.
-2. Only when every requested block has been placed does the build write anything. The layout writer (`viefold.layout`), the netlister (`viefold.netlister`) and the LEF writer (`viefold.lef`) read the same `PlacedBlock`, so the GDS, the SPICE and the LEF (`build/lef/NAME.lef`) come from one reading of the description. The router will read it too. The guard-ring check reads the written GDS.
+1. The tiler (`viefold.tiler.tile`) reads one block. It looks the kit up by the description's `kit` key, checks every name, size and net, builds one record for each entry and places the rows bottom to top, entries left to right. Neighbours are spaced by the kit's rule for each pair of layers that face each other, and the router then draws the rails and the routes (see the note "Rows and the router"). It returns a `PlacedBlock`: each record with its transformation, every pin in the block's frame, the net map (net to entry and role), the router's wires and the outline.
+2. Only when every requested block has been placed does the build write anything. The layout writer (`viefold.layout`), the netlister (`viefold.netlister`) and the LEF writer (`viefold.lef`) read the same `PlacedBlock`, so the GDS, the SPICE and the LEF (`build/lef/NAME.lef`) come from one reading of the description. The guard-ring check reads the written GDS.
 
 The LEF abstract is a `CLASS BLOCK` macro of the outline's size. Each port's pin lists every terminal box of its net, on that terminal's metal, and every other piece of metal is an obstruction on its layer. Ports whose names start with VDD or VCC are `USE POWER`, those starting with VSS or GND are `USE GROUND`, and the rest are signals.
 
@@ -25,8 +25,10 @@ Every primitive is a frozen dataclass that holds its kit, its sizes, its nets (i
 | `MosCapArray` | G, B | rows, columns, fingers, w, l |
 | `MimCapArray` | TOP, BOTTOM | rows, columns, w, l |
 | `Resistor` | PLUS, MINUS, B | segments, w, l |
+| `DiodeArray` | PAD, RING, SUB | kind (dantenna or dpantenna), fingers, w, l, pitch |
+| `GuardRing` | RING | kind (ptap or ntap), width, height, pitch |
 
-The passives and the switch pair, with their layouts and nominal values, are described in the note "Passives and switches".
+The passives and the switch pair, with their layouts and nominal values, are described in the note "Passives and switches", and the diode arrays and rings in the note "ESD parts".
 
 Rule values, layers, device limits and the passives' model figures reach the records only through the `Kit` object that the tiler passes in. The SG13G2 tables live in `viefold/kits/ihp_sg13g2.py`, named as in the kit's KLayout DRC deck, and a test compares each value with the deck's own rule files. A second kit is a new file in `viefold/kits/` and one line in `viefold.kit.KITS`.
 
@@ -45,11 +47,11 @@ Each of these stops the build with a message that names the block and the entry,
 | limits | L of 0.125 µm (the kit's minimum is 0.13 µm), W of 0.295 µm (a contact needs 0.30 µm) |
 | block names | `"../x"`, a name equal to the cell name of one of its own primitives |
 
-Entries that share a net also stop the build until the router exists.
+The router's own refusals are listed in the note "Rows and the router".
 
 ## Build speed
 
-`draw` and `pins` read one shape plan that each record computes once. `build/venv/bin/python tests/speed_build.py` places a lone NMOS of 48, 200 and 1000 fingers and writes its views, five times each, and prints the best time.
+`draw` and `pins` read one shape plan that each record computes once. `build/venv/bin/python tests/speed_build.py` places a lone NMOS of 48, 200 and 1000 fingers and writes its views, five times each, and prints the best time. It then does the same for a routed chain of inverters, which the note "Rows and the router" describes with its figures.
 
 | Fingers | Shape plan for every pin, GDS and SPICE (s) | Plan once, GDS and SPICE (s) | Plan once, GDS, SPICE and LEF (s) | The same, per finger (µs) |
 |---|---|---|---|---|
