@@ -162,7 +162,8 @@ def test_rows_stack_and_entries_line_up(tmp_path):
 
 def test_pin_without_router_access_is_refused():
     block = build.load(CASES / "good.py")["good"]
-    block = dict(block, rows=[[block["rows"][0][0], dict(block["rows"][0][0], name="twin")]])
+    lone = dict(block["rows"][0][0], fingers=1)
+    block = dict(block, rows=[[lone, dict(lone, name="twin")]])
     with pytest.raises(BuildError, match="pair: entry mos has no router access on S \\(net 'S'\\)"):
         tile("pair", block)
 

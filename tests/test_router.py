@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from viefold import build, kit as kits, wireres
+from viefold.primitives import BuildError
 from viefold.router import assign_tracks
 from viefold.tiler import tile
 
@@ -203,3 +204,32 @@ def test_bad_input_fails(name, args, words, capsys):
     captured = capsys.readouterr()
     assert words in captured.err
     assert "r_out" not in captured.out
+
+
+# supply straps and source access
+def current_source(fingers, orientation):
+    m0 = {"name": "m0", "primitive": "MosFingers", "kind": "pmos", "fingers": fingers, "w": 2.0, "l": 0.5,
+          "orientation": orientation, "nets": {"D": "N4", "G": "VCTRL", "S": "N3", "B": "VCCA"}}
+    load = {"name": "inv", "primitive": "Inverter", "nmos": {"fingers": 1, "w": 1.0, "l": 0.13},
+            "pmos": {"fingers": 1, "w": 2.0, "l": 0.13}, "nets": {"A": "N3", "Y": "N4", "VDD": "VCCA", "VSS": "VSS"}}
+    return {"kit": "ihp-sg13g2", "ports": ["VCCA", "VSS", "VCTRL", "N3", "N4"],
+            "rows": [{"entries": [m0, load], "rails": {"bottom": "VSS", "top": "VCCA"}}]}
+
+
+def test_strap_across_its_own_device_is_refused():
+    # upright, the PMOS has its body tap at the bottom, so a strap to the top rail would cross it
+    with pytest.raises(BuildError, match="entry m0 cannot reach its top rail \\(VCCA\\) without crossing its own Metal1"):
+        tile("source", current_source(2, "R0"))
+
+
+def test_source_of_two_fingers_is_routed_and_strap_stays_narrow():
+    placed = tile("source", current_source(2, "MX"))
+    straps = [drawn for layer, drawn in placed.wires if layer == "Metal1" and drawn.height() > 0.5
+              and drawn.width() < 1.0]
+    assert straps and all(strap.width() <= SG13G2.rule("M1.e_cr") for strap in straps)
+    assert placed.nets["N3"] == (("m0", "S"), ("inv", "A"))
+
+
+def test_source_of_one_finger_has_no_access():
+    with pytest.raises(BuildError, match="entry m0 has no router access on S \\(net 'N3'\\)"):
+        tile("source", current_source(1, "MX"))

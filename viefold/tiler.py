@@ -183,7 +183,8 @@ def extents(kit, record):
                 found[name] = cell.dbbox_per_layer(index)
         regions = {name: db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer(name))))
                    for name in ("Metal1",) if name in found}
-        _EXTENTS[key] = (found, regions)
+        # the regions read their shapes through the layout, which must outlive them
+        _EXTENTS[key] = (found, regions, layout)
     return _EXTENTS[key]
 
 
@@ -471,6 +472,14 @@ def draw_straps(kit, name, row):
         record, trans = records[entry]
         metal = extents(kit, record)[1]["Metal1"].transformed((lift * trans).to_itrans(kit.dbu))
         own = metal.interacting(db.Region(pin.to_itype(kit.dbu)))
+        wide = kit.rule("M1.e") - kit.grid
+        if not ((metal - own) & db.Region(pin.enlarged(wide, wide).to_itype(kit.dbu))).is_empty():
+            # a full-width strap would make the pin a wide line, and M1.e would then hold its
+            # neighbours off by 0.22 um, so the strap stays short of M1.e's parallel run
+            narrow = kit.snap(kit.rule("M1.e_cr") - 2 * kit.grid)
+            if strap.width() > narrow:
+                middle = kit.snap(strap.center().x - narrow / 2)
+                strap = db.DBox(middle, strap.bottom, middle + narrow, strap.top)
         clash = (metal - own) & db.Region(strap.enlarged(space - kit.grid, space - kit.grid).to_itype(kit.dbu))
         if not clash.is_empty():
             raise BuildError(f"{name}, row {row.index}: entry {entry} cannot reach its {side} rail ({net}) "

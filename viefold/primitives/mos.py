@@ -219,6 +219,14 @@ class MosFingers(FlatCell):
                  "G": db.DBox(gate.left, bottom, gate.right, bottom + access_pad(self.kit).height)}
         if self.merged:
             boxes["S"] = pins["S"]
+        elif self.fingers % 2 == 0:
+            # an even count ends in a source stripe right of the drain strap, where a stack fits
+            stripe = self.plan[0]
+            x = self.columns()[-1]
+            half = access_pad(self.kit).width / 2
+            right = max((drawn for layer, drawn in stripe if layer == "Metal1" and drawn.left < x < drawn.right
+                         and drawn.height() > drawn.width()), key=lambda drawn: drawn.height())
+            boxes["S"] = db.DBox(x - half, right.bottom, x + half, right.top)
         return boxes
 
     # netlist

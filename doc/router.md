@@ -10,7 +10,7 @@ A row written as a dict can name its rails and flip:
 {"entries": [...], "rails": {"bottom": "VSS", "top": "VDD"}, "flip": True}
 ```
 
-Each rail is a Metal1 bar along the whole row, M1.e below the lowest entry or above the highest one. It is two Via1 landings wide (0.58 µm) unless the block gives the net a width. Every pin of a rail's net reaches it on a straight Metal1 strap of the pin's own width, so an inverter's body tap and source comb join the rail without the router. A strap that would cross other Metal1 of its own entry stops the build.
+Each rail is a Metal1 bar along the whole row, M1.e below the lowest entry or above the highest one. It is two Via1 landings wide (0.58 µm) unless the block gives the net a width. Every pin of a rail's net reaches it on a straight Metal1 strap of the pin's own width, so an inverter's body tap and source comb join the rail without the router. A strap that would cross other Metal1 of its own entry stops the build. Where the pin has Metal1 of another net within M1.e (a MosFingers body tap beside its own source bar), a full-width strap would turn the pin into a wide line and M1.e would then ask 0.22 µm of the bar. Such a strap is drawn 0.99 µm wide, short of M1.e's 1 µm parallel run. A PMOS current source whose body sits on the top rail is therefore placed flipped (MX), with its tap on top.
 
 A flipped row is mirrored about x (MX). When the top rail of one row and the bottom rail of the next carry the same net, the two rows share that rail, which is drawn once. In rows2 the upper row is flipped so that both rows hang off one VDD rail. The lower row's channel then moves below it. A row whose two rails are both shared has no room for its channel and is refused.
 
@@ -19,7 +19,7 @@ A flipped row is mirrored about x (MX). When the top rail of one row and the bot
 Every net with two or more terminals that is not carried by a rail is routed. So is a port net that the block gives a width, from its one terminal out to the right end of its row, where the port's label is placed.
 
 - Each row has one routing channel, above it (or below it when its top rail is shared). A channel holds one Metal2 track for each net that crosses it, 16 at most unless the block sets `tracks`.
-- Each terminal gets a Metal3 riser from its pin straight to its net's track. A Metal1 pin (an inverter's gate) gets a Via1 onto a Metal2 pad first. The inverter's gate join reaches far enough right that this pad clears the drain join. A Metal2 pin (an inverter's drain join) takes Via2 directly, with as many cuts as the riser's overlap with the pin holds.
+- Each terminal gets a Metal3 riser from its pin straight to its net's track. A Metal1 pin (an inverter's gate) gets a Via1 onto a Metal2 pad first. The inverter's gate join reaches far enough right that this pad clears the drain join. A Metal2 pin (an inverter's drain join) takes Via2 directly, with as many cuts as the riser's overlap with the pin holds. A MosFingers source that is not merged with its body is reached on its last source stripe, right of the drain strap, so only an even number of fingers gives it access.
 - Risers are placed left to right, each as far left as its pin and its neighbours allow. The riser of a net with a width lands in the middle of its pin, which halves the run along a long drain join.
 - Track assignment is the left-edge algorithm. Spans are sorted by their left end, and each takes the lowest track whose last span ends at least M2.e (0.24 µm) before it starts. That uses as many tracks as there are spans meeting at one point, which is the fewest possible.
 - A net in more than one channel also gets a Metal3 column to the right of every row, joined by Via2 to its track in each channel. A rail that must join rails of other rows does the same, through a riser from its right end, which is why a row's rails run a little past its last entry.
@@ -37,7 +37,7 @@ Each of these stops the build with a message that names the block and the net, a
 | a width below the kit's minimum | `bad: net N1: width 0.195 um is below the kit's minimum of 0.2 um for its Metal2 and Metal3 wires` |
 | 17 nets across one channel | `bad, row 0: its channel needs 17 tracks, more than the 16 it may hold, so net 'N16' finds no track` |
 
-A pin that offers the router no access box (a MosFingers source that is not merged with its body, for example) and a riser with no room beside its neighbours are refused too.
+A pin that offers the router no access box (the source of a MosFingers with an odd number of fingers, for example), a supply strap that would cross its own entry's Metal1 and a riser with no room beside its neighbours are refused too.
 
 ## Routed cells
 
