@@ -12,10 +12,11 @@ review of the changes that SR-1 to SR-3 brought, on stand-in circuits, and
 DR-15 and DR-16 from a review of a proposed oscillator change (M0's well on
 node 4), which the plan then turned down.
 
-So far only the foundation and the passives exist. The inverter cells,
+So far only the library and its first cells exist. The inverter cells,
 the MOS and MIM capacitor arrays (with two C1 candidates), the rppd resistors,
-the transmission-gate pairs and the antenna-diode arrays in their guard rings
-pass DRC, LVS, extraction and LEF, and the
+the transmission-gate pairs, the antenna-diode arrays in their guard rings,
+the supply clamp and three routed test blocks pass DRC, LVS, extraction and
+LEF, the clamp meets both of its stretch rows, and the
 switching-point bench holds VM3 at 0.6 V or more at all seven corners as a
 row of the project's own. Every other cover below is marked (planned), and each planned
 part stands in signoff/pending.
@@ -74,8 +75,11 @@ part stands in signoff/pending.
        simulated ns. The whole run takes about 74 minutes on two cores, against 60.
      - Tuning and mismatch benches run on the extracted vcro with its load. Clamp fingers
        are about 50 µm and only pulse and spectrum use 1 ps.
-     - the CI time on two cores in the CI note, renewed as blocks are added. The first
-       whole-emitter run on two cores (planned)
+     - the CI time on two cores in the CI note, renewed as blocks are added. supply_clamp
+       departs from the fix: 80 fingers of 12.5 µm (1,000 µm), because the kit's NMOS leaks
+       more per µm in longer fingers and clamp_leak would fail with 50 µm fingers. That is
+       80 extracted devices a clamp, not 40. The first whole-emitter run on two cores
+       (planned)
    * - DR-7
      - medium
      - Node 4 stays between 0.55 and 0.78 V, so inverter 3 conducts all period and takes
@@ -98,7 +102,8 @@ part stands in signoff/pending.
        clamps leaking 25 µA at ff 125 °C cost 0.6 pJ per pulse (computed).
      - VCCB is static and emission stops through VCTRL. Leakage is held at tt and the fast
        and hot corner is in the energy row.
-     - energy at fast_hot, clamp_leak at tt (planned)
+     - clamp_leak at tt, 85.7 nA on the extracted supply_clamp, and clamp_peak, 2.796 V
+       at slow_hot. The clamp leaks 17.3 µA at fast_hot. energy at fast_hot (planned)
    * - DR-10
      - medium
      - The energy budget left out the test buffer at SEL = 1 (0.8 to 1.7 pJ per pulse) and

@@ -118,6 +118,21 @@ def guard_ring(kind, net, width, height, pitch):
     return {"kit": KIT, "ports": [net], "rows": [[entry]]}
 
 
+def supply_clamp(ports, resistor, capacitor, inverter_nmos, inverter_pmos, clamp):
+    size = ("fingers", "w", "l")
+    entry = {
+        "name": "clamp",
+        "primitive": "SupplyClamp",
+        "resistor": dict(zip(("segments", "w", "l"), resistor)),
+        "capacitor": dict(zip(("rows", "columns", "fingers", "w", "l"), capacitor)),
+        "inverter": {"nmos": dict(zip(size, inverter_nmos)), "pmos": dict(zip(size, inverter_pmos))},
+        "clamp": dict(zip(size, clamp)),
+        "orientation": "R0",
+        "nets": dict(zip(("VDD", "VSS"), ports)),
+    }
+    return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
+
+
 BLOCKS = {
     # ring inverters 1 and 2: weak NMOS, strong PMOS
     "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.3, 0.13), (10, 3.0, 0.13),
@@ -159,6 +174,9 @@ BLOCKS = {
     "dpant_f8": diodes("dpantenna", ("PAD", "VCCB", "VSS"), 8, 1.0, 6.3, 0.5),
     # a lone substrate ring around a clear opening
     "ring_bare": guard_ring("ptap", "VSS", 5.0, 5.0, 0.5),
+    # RC-triggered clamp, sized on the schematic: 2.06 MOhm of rppd and 0.62 pF of gate for about 1.3 us
+    "supply_clamp": supply_clamp(("VDD", "VSS"), (40, 0.5, 100.0), (1, 2, 1, 5.0, 4.0),
+                                 (1, 2.0, 0.13), (4, 20.0, 0.13), (80, 12.5, 0.13)),
 }
 
 

@@ -1,6 +1,6 @@
 # CI
 
-`.ci/run` installs make, git and patch from Debian, checks that signoff, KLayout, Magic, netgen, ngspice and the kit are there, and calls `make test`. That target makes the checkout's own environment in `build/venv`, prints where `viefold` is imported from, builds every GDS and netlist, runs the unit tests and the netlist comparison of every cell, and runs `signoff run signoff/uwb_emitter.toml` whole, faults included. CI then prints the figures that the sign-off measured (its `spec/values.csv`), `signoff/pending` and its own run time. It fails when any of these steps fails or the figures are missing. A sign-off that ends OPEN passes, because every open item stands in the pending list.
+`.ci/run` installs make, git and patch from Debian, checks that signoff, KLayout, Magic, netgen, ngspice and the kit are there, and calls `make test`. That target makes the checkout's own environment in `build/venv`, prints where `viefold` is imported from, builds every GDS and netlist, runs the unit tests, the netlist comparison of every cell and the guard-ring check of every GDS, and runs `signoff run signoff/uwb_emitter.toml` whole, faults included. CI then prints the figures that the sign-off measured (its `spec/values.csv`), `signoff/pending` and its own run time. It fails when any of these steps fails or the figures are missing. A sign-off that ends OPEN passes, because every open item stands in the pending list.
 
 CI must end within 60 minutes on two cores (DR-6). The run below was made on a fresh clone with an empty HOME and the run pinned to two cores with `taskset -c 0,1`.
 
@@ -9,5 +9,6 @@ CI must end within 60 minutes on two cores (DR-6). The run below was made on a f
 | 2026-12-23 | 10 cells (six inverters, four lone MOS devices), no spec bench | 2 | 25 s |
 | 2026-12-23 | the same cells, the vm bench at seven corners for the vm3 row, two faults | 2 | 55 s |
 | 2026-12-23 | 20 cells (the passives and switch pairs added, LEF for every cell) | 2 | 61 s |
+| 2026-12-23 | 28 cells (diode arrays, guard rings and the routed chain3, rows2 and wide_net added), three faults, commit 4381c5c | 2 | 43 s |
 
 The whole emitter will add the pulse, tuning, mismatch, test-path and spectrum benches, which the plan estimates at about 40 minutes on two cores. Each issue that adds a bench renews this table.

@@ -37,3 +37,121 @@ The planted fault `ring_contact_open` removes the second contact of the lower si
 The check has three known blind spots, which stay in tests/test_ringcheck.py as listed misses. A ring cut at every corner is four rectangles, which read as body taps. A ptap ring with no pSD at all reads as an n+ diode. At the closest contact pitch one missing contact leaves 0.52 µm, which is inside the limit. A ring that was never drawn is missed too, since nothing tells the check where a ring should be.
 
 LVS of `ring_bare` fails in `signoff run` with "the schematic holds no device", because a ring alone is wiring only. The row stays pending with a 'tool:' reason, and the ring check and the netlist comparison stand in.
+
+## Supply clamp figures
+
+The clamp is sized for the two stretch rows on `supply_clamp`. The supply must stay at or below 3.0 V while a 1.33 A pulse that decays in 150 ns flows into the unpowered clamp (clamp_peak, every corner), and the clamp may draw at most 100 nA at 1.2 V at tt (clamp_leak). The trigger's RC is about 1.3 µs, and the clamp NMOS is 1,000 µm wide in 80 fingers of 12.5 µm.
+
+| Part | Record sizes | Nominal |
+|---|---|---|
+| resistor | 40 segments of 0.5 × 100 µm | 2.06 MΩ |
+| capacitor | 1 × 2 units, 1 finger of 5 × 4 µm each | 0.62 pF (40 µm²) |
+| inverter NMOS | 1 finger of 2 / 0.13 µm | |
+| inverter PMOS | 4 fingers of 20 / 0.13 µm | |
+| clamp NMOS | 80 fingers of 12.5 / 0.13 µm | 1,000 µm |
+
+The nominal values are those of the `Resistor` and `MosCapArray` records, so the nominal RC is 1.27 µs. In the pulse at tt the clamp gate falls below 0.3 V 1.25 µs after the start, when about 0.02 % of the pulse current is left.
+
+The sizing figures below at tt come from benches/clamp_sizing.sp, a plain ngspice deck that holds its own schematic of the clamp. It is run from build/, after the kit's .spiceinit (from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) has been copied there, with
+
+    PDK=ihp-sg13g2 ngspice -b ../benches/clamp_sizing.sp
+
+### Why the clamp is narrower than planned
+
+The plan asked for about 2,000 µm in fingers of about 50 µm, and a slightly longer channel was expected to bring the leakage under the row. The kit's NMOS does the opposite. Its off-current rises with channel length, and it rises per µm with the width of each finger, as these operating points of 2,000 µm at 1.2 V and tt show.
+
+| Fingers | l = 0.13 µm | l = 0.18 µm | l = 0.25 µm |
+|---|---|---|---|
+| 40 of 50 µm | 269 nA | 770 nA | 1719 nA |
+| 200 of 10 µm | 126 nA | | |
+
+The review's 126 nA belongs to the 10 µm fingers of the first clamps (DR-6). At 0.13 µm a lone finger leaks 26, 45, 63, 70, 88 and 134 pA per µm of width for fingers of 1, 5, 10, 12.5, 20 and 50 µm. So the peak sets the total width and the leakage sets the finger. The first sizing had 900 µm, which gave 2.836 V at slow_hot on the schematic but 3.034 V on the first extracted cell (in the runs named below), because the wiring of VDD and VSS adds its own drop at 1.33 A. With 1,000 µm the extracted cell has 0.2 V to spare. Note that 80 fingers make 40 more extracted devices than the plan assumed, and two clamps add 80 to the emitter.
+
+The capacitor is small because its gate tunnelling counts in the leakage. A thin-oxide gate at 1.2 V leaks about 0.37 nA/µm², so the 650 µm² of a 10 pF capacitor would leak 240 nA alone. The resistor is long instead, and 40 segments of 100 µm keep its device count down. The leakage at tt on the schematic splits as follows.
+
+| Part | Current (nA) |
+|---|---|
+| clamp NMOS, channel | 68.8 |
+| clamp NMOS, gate to drain | 1.1 |
+| capacitor, gate tunnelling | 14.6 |
+| inverter PMOS, off | 1.5 |
+| total (leak_na) | 86.1 |
+
+The capacitor's current flows through the resistor, so the RC node sits 30 mV below the supply. The inverter's PMOS then sees 30 mV of gate drive, which it tolerates.
+
+### The clamp bench
+
+benches/clamp.sp holds two copies of the cell. One is powered from the corner's supply, and the other is hit by the pulse with its VDD starting at 0 V. The pulse is a current into VDD that rises linearly for 2 ns, as in the human-body model, and then decays with 150 ns.
+
+| Figure | Condition | What is printed |
+|---|---|---|
+| peak_v | 1.33 A pulse into the unpowered clamp | highest VDD in 2 µs, in V |
+| leak_na | DC, supply at the corner's voltage | current drawn from the supply, in nA |
+| bounce_ma | the supply steps up by 100 mV in 1 ns at 10 ns and stays there | highest current drawn from the supply in 2 µs, in mA |
+
+bounce_ma is outside the specification. It includes the current that charges the cell's capacitance during the edge (about 55 µA on the schematic), so it is an upper bound on the clamp's own current. A triggered clamp would draw hundreds of mA.
+
+The pulse is run twice with fixed steps. A run of 50 ns at 10 ps catches the peak at the end of the rise, where 0.1 ns steps read 14 mV low (the sizing deck gives 2.023 V at 0.1 ns, 2.036 V at 10 ps and 2.037 V at 5 ps). A run of 2 µs at 0.5 ns catches a clamp that lets go while current still flows, because the supply then climbs until the inverter turns the clamp back on. The bench prints the larger figure of the two runs. `signoff sim signoff/uwb_emitter.toml clamp --corner slow_hot` took 26 s on the extracted cell, extraction included.
+
+### Figures at each corner
+
+The schematic figures come from
+
+    signoff sim signoff/uwb_emitter.toml clamp --schematic
+
+and the extracted ones (parasitics "rc") from
+
+    signoff run signoff/uwb_emitter.toml
+
+both run on 2026-12-23 in a clone of the project holding the 80-finger cell and its reference netlist.
+
+| Corner | leak_na, schematic (nA) | leak_na, extracted (nA) | peak_v, schematic (V) | peak_v, extracted (V) | bounce_ma, extracted (mA) |
+|---|---|---|---|---|---|
+| tt | 86.1 | 85.7 | 2.036 | 2.188 | 0.088 |
+| slow_hot | 535 | 535 | 2.632 | 2.796 | 0.089 |
+| slow_cold | 2.8 | 2.7 | 2.190 | 2.345 | 0.089 |
+| fast_cold | 43.9 | 43.2 | 1.714 | 1.859 | 0.088 |
+| fast_hot | 17292 | 17298 | 2.011 | 2.163 | 0.127 |
+| slow_n_fast_p | 29.9 | 29.7 | 2.198 | 2.354 | 0.089 |
+| fast_n_slow_p | 196 | 196 | 1.928 | 2.077 | 0.088 |
+
+Both rows are met on the extracted cell. The peak binds at slow_hot with 0.20 V to spare, and the leakage at tt with 14 nA. The extracted peak is about 0.15 V above the schematic at every corner, which is the drop of 1.33 A in the extracted wiring of VDD and VSS. The fast and hot leakage of 17 µA for each clamp enters the energy row (DR-9).
+
+### Hand check of the peak
+
+benches/clamp_hand.py reads the clamp NMOS from ref/supply_clamp.spice and treats it as fully velocity saturated, so its current is linear in the overdrive. The slope comes from the 10 × 0.13 µm NMOS targets of the SG13G2 Process Specification, Rev. 1.2, section 2.1 (Vt = 0.50 V, Idsat = 480 µA/µm at 1.2 V), scaled by W and by 0.13 µm / L. The gate is taken at the supply, since the inverter's PMOS pulls it there during the pulse. For 1,000 µm at 0.13 µm this gives 0.686 A/V above 0.50 V, so the hand model puts the supply at 2.440 V for 1.33 A.
+
+    build/venv/bin/python benches/clamp_hand.py
+
+compares it with the bench's tt line on the schematic in tests/fixtures/clamp, because the hand model has no wiring. At the simulated peak of 2.036 V the hand model gives 1.053 A against the 1.33 A that flows, a ratio of 0.79. The model reads low because the drain rises with the gate. Between 1.2 and 3.0 V on gate and drain a 12.5 µm finger gains 1.02 mA/µm for each volt at tt (sizing deck), 1.5 times the slope of the hand model, whose figure holds the drain at 1.2 V. tests/test_clamp_hand.py accepts a ratio within a factor of √2 either way, so a clamp of half or double the width (0.40 or 1.58) fails.
+
+## Supply clamp layout
+
+`SupplyClamp` is one record that holds the clamp's four parts and draws the wiring between them itself, with buses far wider than the router's tracks for the 1.33 A paths. It is the only entry of the `supply_clamp` block, whose ports are VDD and VSS. The entry gives the sizes in four groups (resistor, capacitor, inverter with nmos and pmos, clamp), and the record keeps each size as a field of its own, such as `capacitor_rows` or `clamp_w`. A size that a part refuses is reported under that field's name, for example "inverter_pmos_l = 0.125 um is below the kit's minimum of 0.13 um for sg13_lv_pmos".
+
+The clamp NMOS sits at the left on a 9 µm Metal1 VSS bus, which runs under the whole cell. Its drain plate is the Metal2 strap of `MosFingers`, with Via1 cuts in every drain stripe (1,200 in this cell), and it rises straight into a 9 µm Metal2 VDD bus just above the device. Both buses stay under 10 µm wide, so the kit's 0.6 µm spacing for wide metal never applies. Because Metal2 is taken by the drain plate, the sources stay on Metal1, and we widen every source stripe into the room that M1.e leaves beside the drain stripes (from 0.21 to 0.37 µm with 0.13 µm channels). The stripes carry the current straight down into the device's tap rail, which lies on the bus along its whole length.
+
+To the right of the clamp, a channel holds the GATE line and a VSS line. The resistor follows on the VSS bus with the inverter above it, then a second channel with the RC line, and the capacitor on the bus at the right. The nets run as follows.
+
+| Net | Path |
+|---|---|
+| VDD | drain plate up to the VDD bus, resistor's first head across to the plate on Metal2, and inverter's VDD rail up to the bus |
+| VSS | clamp and resistor taps on the bus, capacitor's body bar through Via1 onto the bus, and the VSS line up the left channel to the inverter's NMOS rail |
+| GATE | clamp's gate strap out to the GATE line, which meets a Via1 beside the inverter's output |
+| RC | resistor's last head out to the RC line, which rises to the capacitor's gate bar and the inverter's PMOS gate strap |
+
+The VDD and VSS pins are the parts of the two buses over the clamp. The port labels sit there too, so the extracted ESD current enters and leaves right beside the clamp. The rest of each bus is an obstruction in the LEF.
+
+When the inverter stands higher than the clamp, as it does above this cell's 102 µm resistor, its VDD rail rises to a Metal2 bar of its own, and a 9 µm riser at the left edge joins the bar to the VDD bus. A second N-tap runs up the right-hand side of the inverter's PMOS, because `MosFingers` ties its well at one end only, and fingers of 20 µm would leave P+ active more than 20 µm (LU.a) from that tie.
+
+| Part | Sizes | Footprint (µm) |
+|---|---|---|
+| clamp NMOS | 80 fingers of 12.5 / 0.13 µm | 41.2 × 13.6 |
+| resistor | 40 rppd segments of 0.5 × 100 µm | 27.5 × 101.9 |
+| capacitor | 1 × 2 units, one finger of 5 / 4 µm each | 10.2 × 6.9 |
+| inverter | NMOS 1 finger of 2 / 0.13 µm, PMOS 4 fingers of 20 / 0.13 µm | 3.0 × 24.5, and its well tie |
+| supply_clamp | | 82.5 × 146.4, 12,078 µm² |
+
+The footprints come from the record, and the area is the `supply_clamp.area_um2` figure of `signoff run signoff/uwb_emitter.toml`, run on 2026-12-23 in a clone of the project carrying this layout. In that run the cell passed DRC, LVS, extraction (with wire resistance, parasitics = "rc") and LEF, with 884 fF of wiring. On the extracted cell the clamp_peak row read 2.796 V at slow_hot and clamp_leak 85.7 nA at tt. Earlier runs with 72 fingers read 3.034 V at slow_hot with 5 µm buses and 2.999 V with 9 µm buses, against 2.836 V for 72 fingers on the schematic, so the extracted layout adds about 0.16 V to the peak.
+
+The resistor sets the cell's height, and the column above the clamp holds only the riser, so most of the cell is empty. Judging from the footprints, a plan with the inverter and the capacitor above the clamp would be roughly a third smaller, but it needs other wiring, and we have not drawn it.

@@ -27,8 +27,9 @@ Every primitive is a frozen dataclass that holds its kit, its sizes, its nets (i
 | `Resistor` | PLUS, MINUS, B | segments, w, l |
 | `DiodeArray` | PAD, RING, SUB | kind (dantenna or dpantenna), fingers, w, l, pitch |
 | `GuardRing` | RING | kind (ptap or ntap), width, height, pitch |
+| `SupplyClamp` | VDD, VSS | resistor (segments, w, l), capacitor (rows, columns, fingers, w, l), inverter (nmos and pmos, each with fingers, w and l), clamp (fingers, w, l) |
 
-The passives and the switch pair, with their layouts and nominal values, are described in the note "Passives and switches", and the diode arrays and rings in the note "ESD parts".
+The passives and the switch pair, with their layouts and nominal values, are described in the note "Passives and switches", and the diode arrays, rings and the supply clamp in the note "ESD parts".
 
 Rule values, layers, device limits and the passives' model figures reach the records only through the `Kit` object that the tiler passes in. The SG13G2 tables live in `viefold/kits/ihp_sg13g2.py`, named as in the kit's KLayout DRC deck, and a test compares each value with the deck's own rule files. A second kit is a new file in `viefold/kits/` and one line in `viefold.kit.KITS`.
 
