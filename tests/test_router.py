@@ -233,3 +233,23 @@ def test_source_of_two_fingers_is_routed_and_strap_stays_narrow():
 def test_source_of_one_finger_has_no_access():
     with pytest.raises(BuildError, match="entry m0 has no router access on S \\(net 'N3'\\)"):
         tile("source", current_source(1, "MX"))
+
+
+# labels on inner nets
+def test_inner_net_label_is_drawn(tmp_path):
+    block = dict(BLOCKS["chain3"], labels=["N2"])
+    gds, _, _ = build.write(tile("labelled", block), tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    texts = [shape.text.string for layer in layout.layer_indexes()
+             for shape in layout.top_cell().shapes(layer).each() if shape.is_text()]
+    assert "N2" in texts and "N1" not in texts
+
+
+@pytest.mark.parametrize("labels,words", [(["VDD"], "label 'VDD' is not an inner net"),
+                                          (["N9"], "label 'N9' is not an inner net"),
+                                          (["N1", "N1"], "label 'N1' is listed twice"),
+                                          ("N1", "labels must be a list")])
+def test_bad_label_is_refused(labels, words):
+    with pytest.raises(BuildError, match=words):
+        tile("labelled", dict(BLOCKS["chain3"], labels=labels))

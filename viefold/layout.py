@@ -16,6 +16,11 @@ def draw(placed):
     for layer, drawn in placed.wires:
         top.shapes(layout.layer(*kit.layer(layer))).insert(drawn)
 
+    # inner nets that benches probe, named by a text alone
+    for net in placed.labels:
+        layer, drawn = placed.pins[net][0]
+        top.shapes(layout.layer(*kit.layer(layer + ".text"))).insert(db.DText(net, db.DTrans(drawn.center() - db.DPoint())))
+
     # one label a port, on the first pin of its net
     for port in placed.ports:
         layer, drawn = placed.pins[port][0]

@@ -11,7 +11,7 @@ from viefold.router import Attachment, Router, Row, cuts
 
 # names that SPICE and GDS carry unchanged
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
-BLOCK_KEYS = {"kit", "ports", "nets", "rows", "widths", "tracks"}
+BLOCK_KEYS = {"kit", "ports", "nets", "rows", "widths", "tracks", "labels"}
 ENTRY_KEYS = {"name", "primitive", "nets", "orientation"}
 ROW_KEYS = {"entries", "flip", "rails"}
 # tracks a channel may hold unless the block says otherwise
@@ -39,6 +39,7 @@ class PlacedBlock:
     pins: dict      # net: ((layer, box), ...) in the block's frame
     outline: db.DBox
     wires: tuple = ()   # (layer, box) drawn by the router, in the block's frame
+    labels: tuple = ()  # inner nets named in the layout
 
     def cell_names(self):
         names, stack = set(), [placement.record for placement in self.placements]
@@ -163,7 +164,14 @@ def read(name, block):
     capacity = block.get("tracks", TRACKS)
     if isinstance(capacity, bool) or not isinstance(capacity, int) or capacity < 1:
         raise BuildError(f"{name}: tracks must be a whole number of at least 1, not {capacity!r}")
-    return kit, tuple(ports), read_rows, dict(widths), capacity
+    labels = block.get("labels", [])
+    if not isinstance(labels, (list, tuple)):
+        raise BuildError(f"{name}: labels must be a list of inner nets")
+    for net in labels:
+        if net not in inner:
+            raise BuildError(f"{name}: label {net!r} is not an inner net of the block")
+    unique(name, "label", labels)
+    return kit, tuple(ports), read_rows, dict(widths), capacity, tuple(labels)
 
 
 # layer extents of a record, for neighbour spacing
@@ -213,7 +221,7 @@ def neighbour_offset(kit, left, right, right_box):
 
 def tile(name, block):
     """Place the rows, join their supplies with rails and route every other net between entries."""
-    kit, ports, rows_read, widths, capacity = read(name, block)
+    kit, ports, rows_read, widths, capacity, labels = read(name, block)
     router = Router(name, kit, ports, widths, capacity)
 
     # place entries in each row's own frame, bottoms at zero
@@ -389,7 +397,7 @@ def tile(name, block):
 
     placed = PlacedBlock(name, kit, ports, tuple(placements),
                          {net: tuple(users) for net, users in nets.items()},
-                         {net: tuple(boxes) for net, boxes in pins.items()}, outline, tuple(wires))
+                         {net: tuple(boxes) for net, boxes in pins.items()}, outline, tuple(wires), labels)
     if name in placed.cell_names():
         raise BuildError(f"{name}: the block name is also the cell name of one of its primitives")
     return placed

@@ -212,3 +212,22 @@ ROUTED = {
                            "rails": {"bottom": "VSS", "top": "VCCB"}}]},
 }
 BLOCKS.update(ROUTED)
+
+
+def source(name, d, g, s, b, size):
+    return {"name": name, "primitive": "MosFingers", "kind": "pmos", **dict(zip(("fingers", "w", "l"), size)),
+            "orientation": "MX", "nets": {"D": d, "G": g, "S": s, "B": b}}
+
+
+# ring oscillator: inverters 1 and 2 into node 3, M0 from node 3 into node 4, inverter 3 back to node 1
+RING_HIGH = ((1, 0.5, 0.13), (2, 1.0, 0.13))
+RING_LOW = ((1, 1.0, 4.0), (4, 4.0, 1.0))
+M0 = (2, 8.0, 0.4)
+
+BLOCKS["vcro"] = {
+    "kit": KIT, "ports": ["VCCA", "VSS", "VCTRL", "N3"], "nets": ["N1", "N2", "N4"], "labels": ["N4"],
+    "rows": [{"entries": [stage("inv1", "N1", "N2", *RING_HIGH, ("VCCA", "VSS")),
+                          stage("inv2", "N2", "N3", *RING_HIGH, ("VCCA", "VSS")),
+                          source("m0", "N4", "VCTRL", "N3", "VCCA", M0),
+                          stage("inv3", "N4", "N1", *RING_LOW, ("VCCA", "VSS"))],
+              "rails": {"bottom": "VSS", "top": "VCCA"}}]}
