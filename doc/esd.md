@@ -117,6 +117,19 @@ both run on 2026-12-23 in a clone of the project holding the 80-finger cell and 
 
 Both rows are met on the extracted cell. The peak binds at slow_hot with 0.20 V to spare, and the leakage at tt with 14 nA. The extracted peak is about 0.15 V above the schematic at every corner, which is the drop of 1.33 A in the extracted wiring of VDD and VSS. The fast and hot leakage of 17 µA for each clamp enters the energy row (DR-9).
 
+### Corner crossings
+
+The clamp bench was also run once outside CI at the crossings that the specification's ranges allow, on the extracted cell. The first two lines come from `signoff sim signoff/uwb_emitter.toml clamp --corner fast_hot,slow_cold --at vdd=1.08`, and the last two from `signoff sim signoff/crossings.toml clamp --corner slow_devices_fast_passives,fast_devices_slow_passives`, whose two corners take slow or fast devices at 27 °C with the opposite passives.
+
+| Crossing | leak_na (nA) | peak_v (V) | bounce_ma (mA) |
+|---|---|---|---|
+| fast and hot, 1.08 V | 14254 | 2.163 | 0.115 |
+| slow and cold, 1.08 V | 1.5 | 2.345 | 0.089 |
+| slow devices, best-case passives | 8.8 | 2.533 | 0.089 |
+| fast devices, worst-case passives | 506 | 1.972 | 0.088 |
+
+The peak stays below 3.0 V at every crossing, and the 100 mV step never triggers the clamp. The leakage is specified at tt only, and the hot and fast figures fall into the energy row.
+
 ### Hand check of the peak
 
 benches/clamp_hand.py reads the clamp NMOS from ref/supply_clamp.spice and treats it as fully velocity saturated, so its current is linear in the overdrive. The slope comes from the 10 × 0.13 µm NMOS targets of the SG13G2 Process Specification, Rev. 1.2, section 2.1 (Vt = 0.50 V, Idsat = 480 µA/µm at 1.2 V), scaled by W and by 0.13 µm / L. The gate is taken at the supply, since the inverter's PMOS pulls it there during the pulse. For 1,000 µm at 0.13 µm this gives 0.686 A/V above 0.50 V, so the hand model puts the supply at 2.440 V for 1.33 A.
