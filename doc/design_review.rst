@@ -44,7 +44,8 @@ part stands in signoff/pending.
        transient sat there for 150 ns, leaving a mismatch sample without settled periods.
      - Every bench sets node 4 to 0 V with ``.ic`` (no ``uic``), discards three periods
        and measures over at least five.
-     - start-up of every bench, all 40 prf_spread samples oscillating (planned)
+     - the ``.ic`` start of prf_mc, the tuning bench and the sizing decks. All 40 prf_mc
+       samples on the extracted vcro oscillate with full swing, with either seed
    * - DR-3
      - high
      - With a strong NMOS inverter 3 switches at 0.43 V and M0's body effect adds 0.1 V.
@@ -60,8 +61,9 @@ part stands in signoff/pending.
        of 1 µm² give σ/mean of 4.7 to 5.0 %, and a 40-sample sigma scatters by 11 %.
      - M0 and both devices of inverter 3 get at least 4 µm² each, for a design value of
        2.5 % or less.
-     - inverter 3 area in inv_ring_low. M0 in vcro, prf_spread with 40 fixed-seed
-       samples and one draw with a fresh seed (planned)
+     - inverter 3 in inv_ring_low and vcro (4.0 and 16.0 µm²) and M0 (6.4 µm²).
+       prf_spread of 1.71 % from 40 fixed-seed samples on the extracted vcro, and 1.45 %
+       in a draw with seed 7 (benches/prf_mc_draw.py)
    * - DR-5
      - high
      - With SEL = 0 the first plan put VCTRL on TEST, where 1 MΩ against 10 kΩ moves PRF

@@ -1,5 +1,5 @@
-* inv_ring_low: ring inverter 3, long channels
+* inv_ring_low: ring inverter 3, NMOS 1/4 um under four PMOS fingers of 4/1 um
 .subckt inv_ring_low A Y VCCA VSS
 XMN Y A VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMP Y A VCCA VCCA sg13_lv_pmos w=14u l=4u ng=7
+XMP Y A VCCA VCCA sg13_lv_pmos w=16u l=1u ng=4
 .ends

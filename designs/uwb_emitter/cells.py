@@ -133,13 +133,16 @@ def supply_clamp(ports, resistor, capacitor, inverter_nmos, inverter_pmos, clamp
     return {"kit": KIT, "ports": list(ports), "rows": [[entry]]}
 
 
+# ring sizes, the lean candidate of the sizing study: inverters 1 and 2, inverter 3 (NMOS, PMOS) and M0
+RING_HIGH = ((1, 0.5, 0.13), (2, 1.0, 0.13))
+RING_LOW = ((1, 1.0, 4.0), (4, 4.0, 1.0))
+M0 = (2, 8.0, 0.4)
+
 BLOCKS = {
-    # ring inverters 1 and 2: weak NMOS, strong PMOS
-    "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), (1, 0.3, 0.13), (10, 3.0, 0.13),
-                              nets=("A", "Y", "VCCA", "VSS")),
+    # ring inverters 1 and 2
+    "inv_ring_high": inverter(("A", "Y", "VCCA", "VSS"), *RING_HIGH, nets=("A", "Y", "VCCA", "VSS")),
     # ring inverter 3: long channels, stronger PMOS
-    "inv_ring_low": inverter(("A", "Y", "VCCA", "VSS"), (1, 1.0, 4.0), (7, 2.0, 4.0),
-                             nets=("A", "Y", "VCCA", "VSS")),
+    "inv_ring_low": inverter(("A", "Y", "VCCA", "VSS"), *RING_LOW, nets=("A", "Y", "VCCA", "VSS")),
     # output stage into the pad
     "inv_out": inverter(("A", "OUT", "VCCB", "VSS"), (48, 1.0, 0.13), (8, 1.0, 0.13),
                         nets=("A", "OUT", "VCCB", "VSS")),
@@ -220,9 +223,6 @@ def source(name, d, g, s, b, size):
 
 
 # ring oscillator: inverters 1 and 2 into node 3, M0 from node 3 into node 4, inverter 3 back to node 1
-RING_HIGH = ((1, 0.5, 0.13), (2, 1.0, 0.13))
-RING_LOW = ((1, 1.0, 4.0), (4, 4.0, 1.0))
-M0 = (2, 8.0, 0.4)
 
 BLOCKS["vcro"] = {
     "kit": KIT, "ports": ["VCCA", "VSS", "VCTRL", "N3"], "nets": ["N1", "N2", "N4"], "labels": ["N4"],

@@ -1,0 +1,229 @@
+# Ring oscillator
+
+The `vcro` block is a current-starved ring of three inverters. Inverters 1 and 2 carry node 1 through node 2 to node 3. M0, a PMOS with its gate on VCTRL and its NWell on VCCA, sits between node 3 and node 4, and inverter 3 reads node 4 and drives node 1. C1, where it is fitted, loads node 4.
+
+When node 3 goes high, M0 charges node 4 from VCCA through inverter 2's PMOS. Node 4 passes the switching point of inverter 3 (VM3) and overshoots while the loop turns node 3 around. When node 3 goes low, node 4 becomes M0's source and discharges into node 3 through inverter 2's NMOS. That discharge is slow, because M0's gate drive is V4 − VCTRL less a threshold that grows as node 4 falls (the well stays on VCCA), and it sets the period. Raising VCTRL cuts the drive, so the PRF falls, steeply once VCTRL nears VM3 − |Vtp|. Node 4 never leaves the region around VM3, so inverter 3 conducts through the whole period, and its crossover current is a large part of the ring's energy.
+
+Note that the buffer regenerates node 3, so node 3 must swing fully at every setting that is used. A setting where node 3 gives runts or irregular intervals counts as no setting at all.
+
+## Sizing study
+
+The sizes below were chosen on the kit's ngspice models with schematic netlists only. Every figure in this page is schematic-only. There is no wiring, no extracted `vcro` and no buffer, and they must be measured again on the extracted cell once the router exists.
+
+The decks are in benches/vcro_sizing/. `ring.sp` holds the ring on kit devices, and `vm3.sp` sweeps inverter 3 (and, apart, inverter 1) at DC for VM3 and inverter 3's crossover current at VM3. `sizing.py` writes each run's model libraries, temperature, sizes and VCTRL into a `setup.spice` that the deck includes, runs ngspice with one thread, and measures the waveform. It takes the corners from the specification. The study was made with
+
+    taskset -c 2 python3 benches/vcro_sizing/sizing.py lean review cells --corner slow_cold --corner tt --seeds 20
+    taskset -c 3 python3 benches/vcro_sizing/sizing.py lean_wide lean_mim --corner slow_cold --corner tt --seeds 20
+
+in a clone of the project, and the seven-corner figures of the chosen candidate with
+
+    taskset -c 2 python3 benches/vcro_sizing/sizing.py lean --zero-only --corner tt --corner slow_hot --corner slow_cold \
+        --corner fast_cold --corner fast_hot --corner slow_n_fast_p --corner fast_n_slow_p
+
+The deck's conditions are these:
+
+| Item | Condition |
+|---|---|
+| Supplies | ideal 1.2 V sources, one for each of inverter 1, inverter 2, inverter 3 and M0's well, so that the ring's energy can be split. All of them are VCCA |
+| Control | VCTRL from an ideal source, as with its decap in the emitter (the 10 kΩ of the test conditions is left out) |
+| Load on node 3 | two inverters of 1 / 0.13 µm NMOS and 2 / 0.13 µm PMOS on their own supply, standing for the regenerating inverter and the test buffer input |
+| Start | DC operating point with `.ic v(n4)=0`, no `uic` |
+| Time step | 5 ps maximum |
+| Settling | three periods after the first rising edge of node 3 are discarded, and the figures are taken over the next five or more. A run that holds fewer is lengthened and repeated |
+| PRF | rising crossings of node 3 at VCCA / 2 over whole periods |
+| Full swing | node 3 above 90 % and below 10 % of VCCA in every measured period, exactly one rising crossing of node 4's mid level per period, and a period spread of 5 % or less. Only a run that meets all three counts |
+| Energy | the integral of the four supplies' power over the measured periods, divided by their number, at the VCTRL that gives 100 MHz (within 1 %) at that corner |
+| Lowest PRF | VCTRL is raised from the 100 MHz setting in steps of 20 mV, then of 5 mV once the PRF is below 40 MHz, until the ring stops, loses full swing, or falls below 5 MHz |
+| Mismatch | 20 samples at the 100 MHz setting of that corner, with the kit's mismatch sections and seeds 1 to 20, every device of the ring and its load varying. The figure is the sample sigma over the mean |
+
+The measurement code has short tests in benches/vcro_sizing/test_sizing.py, run with `pytest benches/vcro_sizing`. The project's pytest run covers tests/ only, so they are not part of CI.
+
+A sigma from 20 samples scatters by about 16 % of itself, so 2.3 % could be anything from about 1.9 % to 2.7 %. The locked prf_spread row takes 40 samples on the extracted cell.
+
+## Candidates
+
+Sizes are fingers × W / L in µm, with W per finger. M0's well is on VCCA in every candidate.
+
+| Candidate | Inverters 1 and 2, NMOS | Inverters 1 and 2, PMOS | M0 | Inverter 3, NMOS | Inverter 3, PMOS | C1 |
+|---|---|---|---|---|---|---|
+| cells | 1 × 0.3 / 0.13 | 10 × 3.0 / 0.13 | 1 × 20 / 0.2 | 1 × 1.0 / 4.0 | 7 × 2.0 / 4.0 | none |
+| review | 1 × 0.3 / 0.13 | 10 × 3.0 / 0.13 | 1 × 20 / 0.2 | 1 × 1.0 / 4.0 | 4 × 4.0 / 1.0 | none |
+| lean | 1 × 0.5 / 0.13 | 2 × 1.0 / 0.13 | 2 × 8.0 / 0.4 | 1 × 1.0 / 4.0 | 4 × 4.0 / 1.0 | none |
+| lean_wide | 1 × 0.5 / 0.13 | 2 × 1.0 / 0.13 | 2 × 10.0 / 0.4 | 1 × 1.5 / 4.0 | 4 × 4.0 / 1.0 | none |
+| lean_mim | 1 × 0.5 / 0.13 | 2 × 1.0 / 0.13 | 2 × 8.0 / 0.4 | 1 × 1.0 / 4.0 | 4 × 4.0 / 1.0 | c1_mim |
+
+`cells` is the first drawing of inv_ring_high and inv_ring_low with M0 at the plan's 20 / 0.2 µm. `review` is inverter 3 as in the review of the oscillator levers, with the inverters 1 and 2 of the cells. The `lean` family follows from where the energy went (see below).
+
+## Results
+
+Each row comes from the first two commands above, at the corner named. Inverter 3's VM3 and crossover current come from `vm3.sp` in the same runs.
+
+| Candidate | Corner | PRF at VCTRL = 0 (MHz) | VCTRL for 100 MHz (V) | Lowest full-swing PRF (MHz), at VCTRL (V) | VM3 (V) | Crossover at VM3 (µA) | Ring energy at 100 MHz (pJ) | Sigma / mean at 100 MHz |
+|---|---|---|---|---|---|---|---|---|
+| cells | tt | 85 | none | not run | 0.640 | 7.6 | not run | not run |
+| cells | slow_cold | 42 | none | not run | 0.611 | 5.8 | not run | not run |
+| review | tt | 237 | 0.234 | 4.98 at 0.389 | 0.734 | 11.3 | 0.450 | 1.92 % |
+| review | slow_cold | 155 | 0.066 | 4.34 at 0.206 | 0.682 | 8.9 | 0.390 | 1.74 % |
+| lean | tt | 381 | 0.306 | 4.43 at 0.436 | 0.734 | 11.3 | 0.267 | 1.97 % |
+| lean | slow_cold | 314 | 0.162 | 4.96 at 0.262 | 0.682 | 8.9 | 0.231 | 2.31 % |
+| lean_wide | tt | 378 | 0.279 | 4.91 at 0.404 | 0.708 | 15.5 | 0.325 | 1.85 % |
+| lean_wide | slow_cold | 304 | 0.141 | 4.70 at 0.241 | 0.661 | 12.3 | 0.280 | 2.18 % |
+| lean_mim | tt | 350 | 0.299 | 4.76 at 0.429 | 0.734 | 11.3 | 0.282 | 1.86 % |
+| lean_mim | slow_cold | 287 | 0.156 | 4.53 at 0.261 | 0.682 | 8.9 | 0.250 | 2.14 % |
+
+The `cells` ring never reaches 100 MHz, so it has no 100 MHz setting, and the runner stops there without the low-end sweep or the mismatch samples. Every other sweep ended below the 5 MHz floor with node 3 still at full swing, so the lowest PRF in the table is where the sweep stopped and not where the ring stops.
+
+The chosen candidate was also run at VCTRL = 0 at all seven corners, by the third command above:
+
+| Corner | PRF at VCTRL = 0 (MHz) | Full swing | VM3 (V) | Crossover at VM3 (µA) | VM of inverters 1 and 2 (V) |
+|---|---|---|---|---|---|
+| tt | 380.5 | yes | 0.734 | 11.3 | 0.654 |
+| slow_hot | 288.3 | yes | 0.766 | 8.0 | 0.656 |
+| slow_cold | 314.5 | yes | 0.682 | 8.9 | 0.633 |
+| fast_cold | 505.5 | yes | 0.731 | 17.3 | 0.659 |
+| fast_hot | 388.6 | no, node 3 only falls to 0.141 V | 0.823 | 13.0 | 0.683 |
+| slow_n_fast_p | 389.5 | yes | 0.759 | 11.3 | 0.686 |
+| fast_n_slow_p | 362.7 | yes | 0.710 | 11.3 | 0.621 |
+
+Note that slow_hot, not slow_cold, gives the lowest PRF at VCTRL = 0 for this candidate (288 MHz against the 300 MHz aim, and 200 MHz in prf_high). At fast_hot and VCTRL = 0, inverter 2's 0.5 µm NMOS cannot hold node 3 down against M0's discharge current, so node 3 bottoms out at 0.141 V, above the 10 % full-swing bound. The ring is regular there, and VCTRL = 0 is the prf_high setting rather than a prf_low one, but the buffer issue must check that its regenerating inverter reads this node 3 cleanly, or inverter 2's NMOS must be widened.
+
+## Where the energy goes
+
+The energy split of the runs above shows where the 0.3 pJ goes. The four supplies are reported in three parts (M0's well draws almost nothing, and it is added to inverter 2).
+
+| Candidate | Corner | Inverter 1 (pJ) | Inverter 2 and M0 (pJ) | Inverter 3 (pJ) | Total (pJ) |
+|---|---|---|---|---|---|
+| review | tt | 0.127 | 0.174 | 0.149 | 0.450 |
+| review | slow_cold | 0.087 | 0.172 | 0.131 | 0.390 |
+| lean | tt | 0.031 | 0.128 | 0.109 | 0.267 |
+| lean | slow_cold | 0.012 | 0.132 | 0.088 | 0.231 |
+| lean_wide | tt | 0.029 | 0.148 | 0.147 | 0.325 |
+| lean_wide | slow_cold | 0.011 | 0.151 | 0.118 | 0.280 |
+| lean_mim | tt | 0.030 | 0.145 | 0.107 | 0.282 |
+| lean_mim | slow_cold | 0.011 | 0.153 | 0.085 | 0.250 |
+
+Inverter 3 is weak on purpose, so node 1 rises slowly, and inverter 1 carries a crossover current for as long as node 1 sits near its switching point. With the cells' 30 µm PMOS that cost 0.13 pJ at tt. Its crossover charge grows roughly with the square of its width (a wider inverter draws more current and also loads node 1 more, which slows the edge), so inverters 1 and 2 were shrunk to 0.5 µm over 2 µm. Inverter 2 then carries the charge of node 3 and of node 4, and inverter 3's own crossover current is most of the rest. Widening inverter 3's NMOS (lean_wide) buys a little mismatch and costs 0.06 pJ at tt, which takes it over 0.3 pJ.
+
+Two levers helped PRF at VCTRL = 0 without costing energy. M0 at 2 × 8 / 0.4 µm (6.4 µm²) is faster than at 20 / 0.2 µm and has more gate area for the mismatch budget. Inverter 3's PMOS at 16 / 1 µm raises VM3, and with it M0's overdrive, as the review of the oscillator levers found. C1 costs PRF (lean_mim loses 28 MHz at slow_cold) and energy, and did not bring a lower end or a steadier ring in these runs, so inverter 3's own gate is enough.
+
+## Choice
+
+We take `lean`, with no C1:
+
+| Device | Fingers × W / L (µm) | Gate area (µm²) |
+|---|---|---|
+| inverters 1 and 2, NMOS | 1 × 0.5 / 0.13 | 0.065 |
+| inverters 1 and 2, PMOS | 2 × 1.0 / 0.13 | 0.26 |
+| M0 (NWell on VCCA) | 2 × 8.0 / 0.4 | 6.4 |
+| inverter 3, NMOS | 1 × 1.0 / 4.0 | 4.0 |
+| inverter 3, PMOS | 4 × 4.0 / 1.0 | 16.0 |
+
+It is the only candidate that meets every aim at slow_cold: 314 MHz at VCTRL = 0, full-swing steady PRF down past 5 MHz, VM3 of 0.682 V, 0.231 pJ per pulse at 100 MHz, and 2.31 % sigma over mean from 20 samples. At tt it gives 381 MHz, 0.267 pJ and 1.97 %. VM3 is 0.682 V or more at all seven corners, and M0 and both devices of inverter 3 have at least 4 µm².
+
+Its weak points are those the tables show. The mismatch figure at slow_cold is within its own sampling scatter of 2.5 %. slow_hot gives only 288 MHz at VCTRL = 0, below the 300 MHz aim, and at fast_hot node 3 stops 0.141 V above ground at VCTRL = 0. Inverters 1 and 2 switch at 0.62 to 0.69 V rather than near 0.8 V. The buffer takes its pulse from node 3, so their switching point only sets the loop delay here, and a lower one also keeps them switching when node 1 does not rise fully. That departs from the plan, and inv_ring_high has to be redrawn to these sizes (and inv_ring_low to 4 × 4.0 / 1.0 over 1 × 1.0 / 4.0 µm) before the extracted `vcro` can confirm any of this.
+
+## Layout
+
+`vcro` is one routed row on a VSS rail below and a VCCA rail above: inverter 1, inverter 2, M0 and inverter 3, left to right, with the sizes of the chosen candidate. M0 is placed flipped (MX), so that its body tap faces the VCCA rail, and its two fingers give the router the source stripe that node 3 lands on. Nodes 1, 2 and 4 and node 3 run on Metal2 tracks in the channel above the row. Node 4 carries a label, so benches reach it as `xvcro.n4` in the extracted netlist. The ports are VCCA, VSS, VCTRL and N3.
+
+`signoff run signoff/uwb_emitter.toml` passes DRC, LVS, extraction and LEF on the cell, which measures 247.07 µm². inv_ring_high and inv_ring_low are drawn with the same sizes, so the project's vm3 row holds the inverter 3 that sits in the ring (0.682 V at slow_cold, 0.734 V at tt).
+
+## Mismatch
+
+The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same supplies, decoupling and node-3 load as the tuning bench, VCTRL at 0.294 V through 10 kΩ and four mimcap_3x3 cells, and the ring kicked with `.ic v(xvcro.n4)=0`. It discards three periods and prints `prf_mhz` over the next eight. A sample whose node 3 does not swing past 10 % and 90 % of VCCA prints nothing, which voids the run and fails the row.
+
+0.294 V is the tt 100 MHz setting on the extracted cell, found with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.290,0.292,0.294` (104.75, 102.24 and 99.73 MHz). The tuning bench, which the plan names for this, ran later, and the setting should be compared with its `vctrl_100mhz_v` at tt.
+
+| Run | Samples | PRF (MHz) | sigma / mean |
+|---|---|---|---|
+| `signoff run signoff/uwb_emitter.toml` (fixed seeds) | 40 | 95.69 to 103.68 | 1.71 % |
+| `python3 benches/prf_mc_draw.py --seed 7` | 40 | 97.56 to 103.58 | 1.45 % |
+
+The second draw is a score and gates nothing. Both runs were made on 2026-12-23 on the extracted cell.
+
+The VCTRL decap matters here. Without it, node 3 kicks M0's gate through the 10 kΩ, the 100 MHz setting moved to 0.343 V, and the PRF then fell 3.5 % for each mV. The same 40 samples then gave 5.39 %, a miss of the row. With one mimcap_3x3 the slope was 1.4 %/mV and the spread 1.40 %. These three runs were made with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` on earlier versions of the deck.
+
+## Hand model
+
+The hand model predicts the PRF from M0's I–V at each corner, so that a change of sizes or a new corner can be judged before the ring is simulated. It follows the plan's picture of the period. The long phase T2 is the discharge of node 4 through M0 in saturation from node 4's peak VP down to VM3, integrated numerically:
+
+    T2 = ∫ C(V) dV / I(V)   from VM3 to VP
+    I(V) = (k / 2) · (V − VCTRL − |Vtp|(VSB))²,   VSB = VCCA − V
+    |Vtp|(VSB) = |Vtp0| + γ · (√(0.8 V + VSB) − √0.8 V)
+
+and PRF = 1 / (T1 + T2). When VM3 − VCTRL − |Vtp| at VM3 reaches zero, M0 has no overdrive left at the end of the discharge and the model gives no PRF (the stall point).
+
+The code is designs/uwb_emitter/prf_model.py. Its inputs come from two benches.
+
+The `m0_dc` bench (benches/m0_dc.sp, run as a command bench on `vcro`) takes the sizes of M0, inverter 3 and inverter 1 from the `vcro` netlist that signoff hands it, merging split fingers, and sweeps M0 alone with its drain at 0 V (node 3 low) and its NWell on VCCA. The source runs from 0.4 to 1.2 V and the gate from −0.2 to 1.0 V, wider than VCTRL is ever set, so that every source level has the currents that the fit needs. For each source level from 0.55 V to VCCA − 0.05 V, √I is fitted against VSG between 1 and 100 µA, which is the range of the discharge between the 200 MHz and the 10 MHz settings, weighted so that the error is relative. That gives |Vtp| at each VSB, to which |Vtp0| and γ are fitted with 2φF held at 0.8 V, and k is the mean over the levels. The same bench measures C. M0's own part is the imaginary part of its source admittance at 1 MHz on a grid of source and gate voltages. The rest is inverter 3 (driving inverter 1, as in the ring) under a ramp falling at 20 mV/ns, whose current over the slope takes in the Miller part as node 1 rises. C is about 140 fF near the peak and 290 to 360 fF at VM3. VM3 comes from the DC transfer of the same inverter.
+
+T1 and VP come from one simulated point, the ring at VCTRL = 0 V (benches/prf_points.sp, run by the model's `compare` command). Node 4's peak hardly moves with VCTRL (1.13 to 1.16 V at tt), so VP is held at that point's value. T1 does not stay put. At tt it grows from 2.1 ns at 0 V to 5.4 ns at 0.33 V, almost all of it in the delay from node 4 falling through VM3 to node 3 rising, because node 4 creeps through VM3 and inverter 3 answers late. We split T1 at node 3's rise and scale that delay by the cube root of the model's M0 current at VM3 against its value at 0 V. The cube root matched the tt runs from 0.2 to 0.33 V to within 15 %. The half power of a linear ramp into an inverter was off by up to 2.4 times. The rest of T1 is held.
+
+The ring deck holds `vcro` with inv_x1 for the regenerating inverter and the test buffer input, VCCA and VCCB through 1 nH and 0.1 Ω with mimcap_3x3 decoupling, and VCTRL through 10 kΩ with four mimcap_3x3 cells after the resistor. That decap is needed. Without it M0's gate follows node 4 through its overlap and swung from −0.32 to +0.25 V at VCTRL = 0 V, and the ring ran 17 % faster than with VCTRL held. Each run starts from `.ic v(xvcro.n4)=0`, uses a 5 ps maximum step, and discards three periods before measuring at least five.
+
+### Fitted figures
+
+The figures below are from `signoff sim signoff/uwb_emitter.toml m0_dc --schematic` (the fit) and `python3 designs/uwb_emitter/prf_model.py compare` (the ring point at 0 V), both on the schematic of `vcro` with the lean sizes.
+
+| Corner | k (mA/V²) | \|Vtp0\| (V) | γ (V^½) | VM3 (V) | \|Vtp\| at VM3 (V) | Stall (V) | Node-4 peak (V) | Rise delay (ns) | Rest of T1 (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.570 | 0.293 | 0.345 | 0.734 | 0.373 | 0.361 | 1.164 | 0.969 | 1.125 |
+| slow_hot | 1.013 | 0.243 | 0.381 | 0.766 | 0.325 | 0.441 | 1.177 | 1.160 | 1.631 |
+| slow_cold | 2.268 | 0.392 | 0.329 | 0.682 | 0.476 | 0.206 | 1.153 | 1.414 | 0.971 |
+| fast_cold | 2.249 | 0.299 | 0.327 | 0.731 | 0.375 | 0.357 | 1.155 | 0.722 | 0.739 |
+| fast_hot | 1.025 | 0.144 | 0.388 | 0.823 | 0.218 | 0.605 | 1.180 | 0.795 | 1.307 |
+| slow_n_fast_p | 1.581 | 0.269 | 0.345 | 0.759 | 0.345 | 0.414 | 1.172 | 0.889 | 1.132 |
+| fast_n_slow_p | 1.574 | 0.317 | 0.345 | 0.710 | 0.400 | 0.310 | 1.157 | 1.110 | 1.104 |
+
+The body effect adds 0.08 V to |Vtp| at VM3, and VM3 − |Vtp| at VM3 puts the model's stall at 0.21 V at slow_cold and at 0.61 V at fast_hot.
+
+### Model beside the simulated ring
+
+`python3 designs/uwb_emitter/prf_model.py compare` ran the ring at 0 V, at the model's 200 MHz and 10 MHz settings, and at the model's 100 MHz setting followed by a secant search for the simulated 100 MHz setting (within 2 %), at every corner. The tuning bench (benches/tuning.sp) did not run yet, so these are the model's own ring points.
+
+| Corner | VCTRL (V) | Model (MHz) | Simulated (MHz) | Model / simulated |
+|---|---|---|---|---|
+| tt | 0.000 | 410.1 | 385.0 | 1.07 |
+| tt | 0.249 | 200.0 | 192.8 | 1.04 |
+| tt | 0.309 | 108.3 | 98.3 | 1.10 |
+| tt | 0.357 | 10.0 | 39.3 | 0.25 |
+| slow_hot | 0.000 | 317.0 | 290.4 | 1.09 |
+| slow_hot | 0.257 | 200.0 | 197.7 | 1.01 |
+| slow_hot | 0.363 | 109.1 | 98.9 | 1.10 |
+| slow_hot | 0.435 | 10.0 | 36.6 | 0.27 |
+| slow_cold | 0.000 | 346.4 | 322.2 | 1.08 |
+| slow_cold | 0.118 | 200.0 | 184.2 | 1.09 |
+| slow_cold | 0.165 | 111.9 | 99.9 | 1.12 |
+| slow_cold | 0.203 | 10.0 | 40.3 | 0.25 |
+| fast_cold | 0.000 | 579.5 | 511.1 | 1.13 |
+| fast_cold | 0.281 | 200.0 | 188.2 | 1.06 |
+| fast_cold | 0.320 | 106.2 | 98.2 | 1.08 |
+| fast_cold | 0.354 | 10.0 | 41.7 | 0.24 |
+| fast_hot | 0.000 | 427.5 | 389.8 | 1.10 |
+| fast_hot | 0.447 | 200.0 | 210.0 | 0.95 |
+| fast_hot | 0.535 | 104.6 | 99.5 | 1.05 |
+| fast_hot | 0.599 | 10.0 | 37.5 | 0.27 |
+| slow_n_fast_p | 0.000 | 435.7 | 392.5 | 1.11 |
+| slow_n_fast_p | 0.302 | 200.0 | 192.7 | 1.04 |
+| slow_n_fast_p | 0.362 | 108.7 | 98.2 | 1.11 |
+| slow_n_fast_p | 0.410 | 10.0 | 39.1 | 0.26 |
+| fast_n_slow_p | 0.000 | 377.5 | 368.4 | 1.02 |
+| fast_n_slow_p | 0.197 | 200.0 | 196.1 | 1.02 |
+| fast_n_slow_p | 0.259 | 106.4 | 98.7 | 1.08 |
+| fast_n_slow_p | 0.306 | 10.0 | 39.9 | 0.25 |
+
+From 0 V down to the 100 MHz setting the model reads 5 % low to 13 % high at every corner, and it is high mostly because its T2 is short. The square law does not reach the low end. At the model's 10 MHz setting the ring still runs at 37 to 42 MHz, because M0 carries subthreshold current past the square law's threshold. The model's stall point is therefore an early bound on where the ring stops, and the 10 MHz setting has to come from the tuning bench's search. tests/test_prf_model.py holds the model within 15 % of the ring at the tt 100 MHz setting (0.309 V, 98.3 MHz simulated, 108.3 MHz predicted). Doubling k gives +46 %, halving it −26 %, and a body effect of the wrong sign +170 % at that point, so all three fail the test.
+
+The model's curve from the same run, in MHz:
+
+| Corner | 0.00 V | 0.10 V | 0.20 V | 0.30 V | 0.40 V | 0.50 V |
+|---|---|---|---|---|---|---|
+| tt | 410 | 347 | 258 | 125 | stall | stall |
+| slow_hot | 317 | 282 | 235 | 168 | 64 | stall |
+| slow_cold | 346 | 228 | 21 | stall | stall | stall |
+| fast_cold | 579 | 483 | 350 | 157 | stall | stall |
+| fast_hot | 428 | 397 | 358 | 307 | 240 | 146 |
+| slow_n_fast_p | 436 | 382 | 309 | 203 | 33 | stall |
+| fast_n_slow_p | 377 | 303 | 196 | 24 | stall | stall |
+
+Every figure here is from schematic netlists. They must be run again on the extracted `vcro`, with `--cells` pointed at the extracted netlists for the ring and the tuning bench's logs given with `--tuning`, once both exist.
