@@ -36,7 +36,7 @@ The deck's conditions are these:
 | Lowest PRF | VCTRL is raised from the 100 MHz setting in steps of 20 mV, then of 5 mV once the PRF is below 40 MHz, until the ring stops, loses full swing, or falls below 5 MHz |
 | Mismatch | 20 samples at the 100 MHz setting of that corner, with the kit's mismatch sections and seeds 1 to 20, every device of the ring and its load varying. The figure is the sample sigma over the mean |
 
-The measurement code has short tests in benches/vcro_sizing/test_sizing.py, run with `pytest benches/vcro_sizing`. The project's pytest run covers tests/ only, so they are not part of CI.
+The measurement code has short tests in tests/test_vcro_sizing.py, which `make test` runs.
 
 A sigma from 20 samples scatters by about 16 % of itself, so 2.3 % could be anything from about 1.9 % to 2.7 %. The locked prf_spread row takes 40 samples on the extracted cell.
 
