@@ -8,7 +8,7 @@ import klayout.db as db
 
 from viefold.kit import Kit
 from viefold.primitives.capacitors import MosCapArray
-from viefold.primitives.common import BuildError, Painter, fmt, orientation, spread
+from viefold.primitives.common import BuildError, PlacedCell, fmt, orientation, spread
 from viefold.primitives.mos import Inverter, MosFingers, box, geometry
 from viefold.primitives.resistors import Resistor
 
@@ -34,7 +34,7 @@ def part(name, build):
 
 
 @dataclass(frozen=True)
-class SupplyClamp:
+class SupplyClamp(PlacedCell):
     """An rppd resistor from VDD and a MOS capacitor to VSS on node RC, an inverter from RC to GATE, and one wide NMOS."""
 
     ROLES = ("VDD", "VSS")
@@ -296,29 +296,6 @@ class SupplyClamp:
                 "VSS": ("Metal1", box(kit, clamp_box.left, 0, clamp_box.right, bus))}
         return placed, shapes, pins
 
-    def pins(self):
-        return self.plan[2]
-
-    def bbox(self):
-        placed, shapes, _ = self.plan
-        outline = db.DBox()
-        for record, trans in placed:
-            outline += record.bbox().transformed(trans)
-        for _, drawn in shapes:
-            outline += drawn
-        return outline
-
-    def draw(self, layout):
-        if layout.has_cell(self.cell_name):
-            return layout.cell(self.cell_name)
-        placed, shapes, _ = self.plan
-        cell = layout.create_cell(self.cell_name)
-        for record, trans in placed:
-            cell.insert(db.DCellInstArray(record.draw(layout).cell_index(), trans))
-        paint = Painter(self.kit, layout, cell)
-        for layer, drawn in shapes:
-            paint.box(layer, drawn)
-        return cell
 
     # netlist
     def subckt(self):

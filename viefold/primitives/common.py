@@ -87,3 +87,31 @@ class FlatCell:
         for layer, drawn in self.plan[0]:
             paint.box(layer, drawn)
         return cell
+
+
+class PlacedCell:
+    """Pins, outline and drawing of a record whose plan is (placed children, shapes, pins)."""
+
+    def pins(self):
+        return self.plan[2]
+
+    def bbox(self):
+        placed, shapes, _ = self.plan
+        outline = db.DBox()
+        for record, trans in placed:
+            outline += record.bbox().transformed(trans)
+        for _, drawn in shapes:
+            outline += drawn
+        return outline
+
+    def draw(self, layout):
+        if layout.has_cell(self.cell_name):
+            return layout.cell(self.cell_name)
+        placed, shapes, _ = self.plan
+        cell = layout.create_cell(self.cell_name)
+        for record, trans in placed:
+            cell.insert(db.DCellInstArray(record.draw(layout).cell_index(), trans))
+        paint = Painter(self.kit, layout, cell)
+        for layer, drawn in shapes:
+            paint.box(layer, drawn)
+        return cell

@@ -7,7 +7,7 @@ from functools import cached_property
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import BuildError, FlatCell, Painter, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import BuildError, FlatCell, PlacedCell, count, fmt, length, orientation, spread, um
 from viefold.primitives.mos import box
 
 RING_KINDS = ("ptap", "ntap")
@@ -179,7 +179,7 @@ class GuardRing(FlatCell):
 
 
 @dataclass(frozen=True)
-class DiodeArray:
+class DiodeArray(PlacedCell):
     """Antenna-diode fingers side by side inside their own guard ring.
 
     A dantenna array (n+ on the substrate) sits in a ptap ring, whose net is
@@ -358,29 +358,6 @@ class DiodeArray:
         pins = {"PAD": ("Metal2", pad), "RING": ("Metal1", ring_pins[0]), "SUB": ("Metal1", ring_pins[-1])}
         return placed, shapes, pins
 
-    def pins(self):
-        return self.plan[2]
-
-    def bbox(self):
-        placed, shapes, _ = self.plan
-        outline = db.DBox()
-        for ring, trans in placed:
-            outline += ring.bbox().transformed(trans)
-        for _, drawn in shapes:
-            outline += drawn
-        return outline
-
-    def draw(self, layout):
-        if layout.has_cell(self.cell_name):
-            return layout.cell(self.cell_name)
-        placed, shapes, _ = self.plan
-        cell = layout.create_cell(self.cell_name)
-        for ring, trans in placed:
-            cell.insert(db.DCellInstArray(ring.draw(layout).cell_index(), trans))
-        paint = Painter(self.kit, layout, cell)
-        for layer, drawn in shapes:
-            paint.box(layer, drawn)
-        return cell
 
     # netlist: one kit device a finger, anode first as in the kit's model
     def subckt(self):

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import ORIENTATIONS, BuildError, FlatCell, Painter, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import ORIENTATIONS, BuildError, FlatCell, Painter, PlacedCell, count, fmt, length, orientation, spread, um
 
 
 @lru_cache(maxsize=None)
@@ -380,7 +380,7 @@ def body_shift(law, bias):
 
 
 @dataclass(frozen=True)
-class TransmissionGatePair:
+class TransmissionGatePair(PlacedCell):
     """Two transmission gates onto OUT with their select inverter: IN0 passes while SEL is low, IN1 while it is high."""
 
     ROLES = ("IN0", "IN1", "OUT", "SEL", "VDD", "VSS")
@@ -590,29 +590,6 @@ class TransmissionGatePair:
                 "SEL": ("Metal1", sel), "VDD": ("Metal1", vdd), "VSS": ("Metal1", vss)}
         return placed, shapes, pins
 
-    def pins(self):
-        return self.plan[2]
-
-    def bbox(self):
-        placed, shapes, _ = self.plan
-        outline = db.DBox()
-        for record, trans in placed:
-            outline += record.bbox().transformed(trans)
-        for _, drawn in shapes:
-            outline += drawn
-        return outline
-
-    def draw(self, layout):
-        if layout.has_cell(self.cell_name):
-            return layout.cell(self.cell_name)
-        placed, shapes, _ = self.plan
-        cell = layout.create_cell(self.cell_name)
-        for record, trans in placed:
-            cell.insert(db.DCellInstArray(record.draw(layout).cell_index(), trans))
-        paint = Painter(self.kit, layout, cell)
-        for layer, drawn in shapes:
-            paint.box(layer, drawn)
-        return cell
 
     def subckt(self):
         switch_n, switch_p, select_n, select_p = self.devices
