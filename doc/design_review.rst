@@ -12,13 +12,14 @@ review of the changes that SR-1 to SR-3 brought, on stand-in circuits, and
 DR-15 and DR-16 from a review of a proposed oscillator change (M0's well on
 node 4), which the plan then turned down.
 
-So far only the library and its first cells exist. The inverter cells,
-the MOS and MIM capacitor arrays (with two C1 candidates), the rppd resistors,
-the transmission-gate pairs, the antenna-diode arrays in their guard rings,
-the supply clamp and three routed test blocks pass DRC, LVS, extraction and
-LEF, the clamp meets both of its stretch rows, and the
-switching-point bench holds VM3 at 0.6 V or more at all seven corners as a
-row of the project's own. Every other cover below is marked (planned), and each planned
+So far the library, its first cells and the oscillator exist. The inverter
+cells, the MOS and MIM capacitor arrays (with two C1 candidates), the rppd
+resistors, the transmission-gate pairs, the antenna-diode arrays in their
+guard rings, the supply clamp, three routed test blocks and the routed vcro
+pass DRC, LVS, extraction and LEF. The clamp meets both of its stretch rows,
+vcro meets prf_high, prf_low and prf_spread, and the switching-point bench
+holds VM3 at 0.6 V or more at all seven corners as a row of the project's
+own. Every other cover below is marked (planned), and each planned
 part stands in signoff/pending.
 
 .. list-table::
@@ -53,8 +54,9 @@ part stands in signoff/pending.
      - VM3 of at least 0.6 V with the stronger PMOS, inverters 1 and 2 near 0.8 V, body
        effect in the hand model, 300 MHz aimed for at slow_cold.
      - the project's row vm3 (VM of inv_ring_low at least 0.6 V) at all seven corners in
-       ``signoff run``. prf_high at seven corners (tuning bench on vcro) and the hand
-       model at each (planned)
+       ``signoff run``, 0.682 V at slow_cold. prf_high at seven corners on the tuning
+       bench, 250.5 MHz at slow_hot. The hand model's body effect at each corner
+       (schematic). Inverters 1 and 2 switch near 0.65 V, not 0.8 V (vcro note)
    * - DR-4
      - high
      - PRF moves 1.7 %/mV with M0's threshold and 1.9 %/mV with VM3 at 100 MHz. Devices
@@ -87,8 +89,9 @@ part stands in signoff/pending.
      - Node 4 stays between 0.55 and 0.78 V, so inverter 3 conducts all period and takes
        0.51 to 0.65 pJ per pulse. That brings the total to 5.0 pJ at tt.
      - Inverter 3 uses channels of about 4 µm. The energy budget binds at tt.
-     - 4 µm channel in inv_ring_low. energy at five corners, VCCA share printed
-       (planned)
+     - inverter 3 at 4 µm (NMOS) and 1 µm (PMOS) in inv_ring_low and vcro, with the ring's
+       share at 0.267 pJ per pulse at tt and 100 MHz on the schematic (sizing study).
+       energy at five corners, VCCA share printed (planned)
    * - DR-8
      - medium
      - 40 output fingers into 50 Ω give 528 mV at ss 125 °C, 503 mV with 2 Ω of strap and
@@ -184,7 +187,8 @@ part stands in signoff/pending.
      - M0's well stays on VCCA. The tuning bench steps the last decade by 5 mV or less at
        every corner, counts only full swings of node 3, and fails when the regenerated
        edges do not match full cycles of node 4.
-     - prf_low at seven corners on the tuning bench (planned)
+     - M0's well on VCCA in vcro. prf_low at seven corners on the tuning bench, whose post
+       script counts only full swings and matches each regenerated edge to a node-4 cycle
    * - DR-16
      - high
      - With the well on node 4 the ring chatters at 360 to 440 MHz at ss −40 °C between
@@ -192,7 +196,8 @@ part stands in signoff/pending.
        for.
      - As DR-15, and the tuning bench holds a case at the stop voltage and just below it
        that fails on any node-3 activity that is not a full cycle.
-     - the stop-voltage case of the tuning bench (planned)
+     - the stop-voltage case of the tuning bench, exercised by its tests only, since every
+       corner's sweep ends at the 10 MHz floor first (pending)
 
 Later changes to the architecture go through the same review, and their
 failing cases are added to this table.

@@ -137,6 +137,8 @@ def supply_clamp(ports, resistor, capacitor, inverter_nmos, inverter_pmos, clamp
 RING_HIGH = ((1, 0.5, 0.13), (2, 1.0, 0.13))
 RING_LOW = ((1, 1.0, 4.0), (4, 4.0, 1.0))
 M0 = (2, 8.0, 0.4)
+# inverter 2's NMOS also sinks M0's current from node 4, and at 0.5 um node 3 stopped at 0.124 V at fast_hot
+RING_DRIVER = ((1, 1.0, 0.13), RING_HIGH[1])
 
 BLOCKS = {
     # ring inverters 1 and 2
@@ -227,7 +229,7 @@ def source(name, d, g, s, b, size):
 BLOCKS["vcro"] = {
     "kit": KIT, "ports": ["VCCA", "VSS", "VCTRL", "N3"], "nets": ["N1", "N2", "N4"], "labels": ["N4"],
     "rows": [{"entries": [stage("inv1", "N1", "N2", *RING_HIGH, ("VCCA", "VSS")),
-                          stage("inv2", "N2", "N3", *RING_HIGH, ("VCCA", "VSS")),
+                          stage("inv2", "N2", "N3", *RING_DRIVER, ("VCCA", "VSS")),
                           source("m0", "N4", "VCTRL", "N3", "VCCA", M0),
                           stage("inv3", "N4", "N1", *RING_LOW, ("VCCA", "VSS"))],
               "rails": {"bottom": "VSS", "top": "VCCA"}}]}

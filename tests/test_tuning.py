@@ -1,0 +1,251 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from viefold import tuning
+
+CASES = Path(__file__).resolve().parent / "cases/tuning"
+VM3, VCCA, VCCB = 0.73, 1.2, 1.2
+
+
+def point(name):
+    return tuning.analyse(tuning.read_wave(CASES / name), VM3, VCCA, VCCB, name)
+
+
+def steady(vctrl, prf_mhz):
+    return tuning.Point(vctrl, "steady", prf_mhz=prf_mhz, period=1e-6 / prf_mhz, rises=11)
+
+
+def stopped(vctrl, window):
+    return tuning.Point(vctrl, "stopped", window=window)
+
+
+def ladder(top=0.06, prf=120.0, steps=12, ratio=0.8, step=0.005):
+    points = [steady(0.0, 400.0), steady(0.02, 300.0), steady(0.04, 200.0), steady(top, prf)]
+    points += [steady(round(top + step * n, 6), prf * ratio ** n) for n in range(1, steps + 1)]
+    return points
+
+
+def stop_after(points, periods=10.5, gap=0.005):
+    last = points[-1]
+    return points + [stopped(round(last.vctrl + gap, 6), periods * last.period)]
+
+
+# one point
+
+def test_clean_wave_gives_its_prf():
+    result = point("clean.txt")
+    assert result.kind == "steady"
+    assert result.prf_mhz == pytest.approx(50.0, rel=1e-6)
+    assert result.spread < 1e-6
+
+
+def test_runt_is_not_counted_and_fails_the_matching():
+    wave = tuning.read_wave(CASES / "runt.txt")
+    entries = tuning.bands(wave["time"], wave["v(n3)"], 0.1 * VCCA, 0.9 * VCCA)
+    assert sum(1 for _, band, first in entries if band == "high" and not first) == 11
+    with pytest.raises(tuning.TuningError, match="2 regenerated edges"):
+        point("runt.txt")
+
+
+@pytest.mark.parametrize("name, missing", [("missing_regen.txt", "0 regenerated edges"),
+                                           ("node4_stuck.txt", "0 returns of node 4")])
+def test_edges_that_do_not_match_node4_fail(name, missing):
+    with pytest.raises(tuning.TuningError, match=missing):
+        point(name)
+
+
+def test_chatter_band_fails():
+    with pytest.raises(tuning.TuningError, match="runt"):
+        point("chatter.txt")
+
+
+def test_start_up_dip_of_node4_passes():
+    assert point("start_dip.txt").kind == "steady"
+
+
+def test_run_ending_on_a_regenerated_edge_passes():
+    result = point("trailing_edge.txt")
+    assert result.kind == "steady" and result.rises == 11
+
+
+def test_clean_stop_and_slow_end():
+    assert point("stop_clean.txt").kind == "stopped"
+    assert point("slow.txt").kind == "slow"
+
+
+def test_stop_fails_when_node3_leaves_its_rail():
+    with pytest.raises(tuning.TuningError, match="left its rail"):
+        point("stop_bump.txt")
+
+
+@pytest.mark.parametrize("name, passes", [
+    ("high_just_over.txt", True), ("high_just_under.txt", False),
+    ("low_just_under.txt", True), ("low_just_over.txt", False),
+    ("spread_just_under.txt", True), ("spread_just_over.txt", False),
+    ("node4_back_just_under.txt", True), ("node4_back_just_over.txt", False),
+])
+def test_just_past_each_level(name, passes):
+    if passes:
+        assert point(name).kind == "steady"
+    else:
+        with pytest.raises(tuning.TuningError):
+            point(name)
+
+
+# broken input
+
+@pytest.mark.parametrize("name, says", [("empty.txt", "empty"), ("garbled.txt", "garbled line"),
+                                        ("ragged.txt", "4 values for 5 columns"), ("absent.txt", "missing")])
+def test_broken_files_fail(name, says):
+    with pytest.raises(tuning.TuningError, match=says):
+        tuning.read_wave(CASES / name)
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "tuning_0.txt"
+    path.write_text(" time v(n3) v(n4)\n 0 0 0\n")
+    with pytest.raises(tuning.TuningError, match="no column"):
+        tuning.read_wave(path)
+
+
+def test_folder_without_balance_point_fails(tmp_path, capsys):
+    shutil.copytree(CASES / "sweep_stop", tmp_path / "run")
+    (tmp_path / "run/tuning_balance.txt").unlink()
+    assert tuning.main([str(tmp_path / "run")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert tuning.main([]) == 1
+
+
+# picks
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_and_highest_in_both_orders(order):
+    points = [steady(0.1, 40.0), steady(0.2, 12.5), steady(0.3, 90.0)][::order]
+    assert tuning.lowest(points).prf_mhz == 12.5
+    assert tuning.highest(points).prf_mhz == 90.0
+
+
+def test_picks_need_a_steady_point():
+    with pytest.raises(tuning.TuningError):
+        tuning.lowest([stopped(0.1, 1e-6)])
+    with pytest.raises(tuning.TuningError):
+        tuning.highest([])
+
+
+# the sweep
+
+def test_whole_sweep_prints_its_figures(capsys):
+    assert tuning.main([str(CASES / "sweep_stop")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["prf_max_mhz"]) == pytest.approx(400.0, rel=1e-5)
+    assert float(printed["prf_min_mhz"]) == pytest.approx(120 * 0.8 ** 12, rel=1e-5)
+    assert float(printed["vctrl_200mhz_v"]) == pytest.approx(0.04, abs=1e-6)
+    assert float(printed["vctrl_100mhz_v"]) == pytest.approx(0.06 + 0.005 * 0.81706, abs=1e-5)
+    assert float(printed["stop_v"]) == pytest.approx(0.125)
+
+
+def test_sweep_ending_in_chatter_fails(tmp_path):
+    shutil.copytree(CASES / "sweep_stop", tmp_path / "run")
+    shutil.copy(CASES / "chatter.txt", tmp_path / "run/tuning_17.txt")
+    assert tuning.main([str(tmp_path / "run")]) == 1
+
+
+def test_unreached_target_prints_no_figure(capsys):
+    points = stop_after(ladder())
+    points[0] = steady(0.0, 180.0)
+    points[1] = steady(0.02, 170.0)
+    points[2] = steady(0.04, 150.0)
+    figures, ordered, reason, stop = tuning.sweep(points)
+    assert figures["vctrl_200mhz_v"] is None
+    tuning.report(figures, ordered, reason, stop)
+    out = capsys.readouterr().out
+    assert "vctrl_200mhz_v not reached" in out and "vctrl_200mhz_v =" not in out
+
+
+@pytest.mark.parametrize("gap, passes", [(0.005, True), (0.0051, False)])
+def test_step_at_the_stop(gap, passes):
+    points = stop_after(ladder(), gap=gap)
+    if passes:
+        assert tuning.sweep(points)[2] == "stopped"
+    else:
+        with pytest.raises(tuning.TuningError, match="more than 0.005 V"):
+            tuning.sweep(points)
+
+
+@pytest.mark.parametrize("step, passes", [(0.005, True), (0.0051, False)])
+def test_step_inside_the_last_decade(step, passes):
+    points = stop_after(ladder(step=step))
+    if passes:
+        tuning.sweep(points)
+    else:
+        with pytest.raises(tuning.TuningError, match="inside the last decade"):
+            tuning.sweep(points)
+
+
+def test_coarse_steps_above_the_last_decade_pass():
+    figures = tuning.sweep(stop_after(ladder()))[0]
+    assert figures["prf_min_mhz"] == pytest.approx(120 * 0.8 ** 12)
+
+
+@pytest.mark.parametrize("kind", ["stopped", "slow"])
+@pytest.mark.parametrize("periods, passes", [(10.0, True), (9.9, False)])
+def test_end_window(periods, passes, kind):
+    points = stop_after(ladder(), periods=periods)
+    points[-1].kind = kind
+    if passes:
+        tuning.sweep(points)
+    else:
+        with pytest.raises(tuning.TuningError, match="was held for"):
+            tuning.sweep(points)
+
+
+@pytest.mark.parametrize("last_mhz, passes", [(9.9, True), (10.1, False)])
+def test_sweep_ending_at_the_floor(last_mhz, passes):
+    points = ladder(steps=11) + [steady(0.12, last_mhz)]
+    if passes:
+        assert tuning.sweep(points)[2] == "floor"
+    else:
+        with pytest.raises(tuning.TuningError, match="floor"):
+            tuning.sweep(points)
+
+
+@pytest.mark.parametrize("rise, passes", [(1.004, True), (1.006, False)])
+def test_prf_rising_with_vctrl(rise, passes):
+    points = stop_after(ladder())
+    points[8] = steady(points[8].vctrl, points[7].prf_mhz * rise)
+    if passes:
+        tuning.sweep(points)
+    else:
+        with pytest.raises(tuning.TuningError, match="PRF rises"):
+            tuning.sweep(points)
+
+
+def test_ring_steady_again_above_the_stop_fails():
+    points = stop_after(ladder()) + [steady(0.5, 5.0)]
+    with pytest.raises(tuning.TuningError, match="steady again"):
+        tuning.sweep(points)
+
+
+def test_slow_point_inside_the_sweep_fails():
+    points = stop_after(ladder())
+    points[6] = tuning.Point(points[6].vctrl, "slow", rises=4, window=1e-6)
+    with pytest.raises(tuning.TuningError):
+        tuning.sweep(points)
+
+
+def test_no_point_at_zero_fails():
+    with pytest.raises(tuning.TuningError, match="VCTRL 0 V"):
+        tuning.sweep(stop_after(ladder())[1:])
+
+
+def test_later_run_of_a_repeated_vctrl_counts():
+    points = stop_after(ladder())
+    points.insert(5, steady(points[6].vctrl, 1.0))
+    figures = tuning.sweep(points)[0]
+    assert figures["prf_min_mhz"] == pytest.approx(120 * 0.8 ** 12)

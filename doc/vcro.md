@@ -124,22 +124,22 @@ Its weak points are those the tables show. The mismatch figure at slow_cold is w
 
 ## Layout
 
-`vcro` is one routed row on a VSS rail below and a VCCA rail above: inverter 1, inverter 2, M0 and inverter 3, left to right, with the sizes of the chosen candidate. M0 is placed flipped (MX), so that its body tap faces the VCCA rail, and its two fingers give the router the source stripe that node 3 lands on. Nodes 1, 2 and 4 and node 3 run on Metal2 tracks in the channel above the row. Node 4 carries a label, so benches reach it as `xvcro.n4` in the extracted netlist. The ports are VCCA, VSS, VCTRL and N3.
+`vcro` is one routed row on a VSS rail below and a VCCA rail above: inverter 1, inverter 2, M0 and inverter 3, left to right, with the sizes of the chosen candidate except for inverter 2's NMOS. That NMOS also sinks M0's current out of node 4 while node 3 is low, and at 0.5 µm it left node 3 at 0.123 V at fast_hot with VCTRL = 0, above the 10 % that counts as a full swing (see the tuning results). It is drawn 1.0 µm wide, which brings node 3 down to 0.060 V there on the schematic. M0 is placed flipped (MX), so that its body tap faces the VCCA rail, and its two fingers give the router the source stripe that node 3 lands on. Nodes 1, 2 and 4 and node 3 run on Metal2 tracks in the channel above the row. Node 4 carries a label, so benches reach it as `xvcro.n4` in the extracted netlist. The ports are VCCA, VSS, VCTRL and N3.
 
-`signoff run signoff/uwb_emitter.toml` passes DRC, LVS, extraction and LEF on the cell, which measures 247.07 µm². inv_ring_high and inv_ring_low are drawn with the same sizes, so the project's vm3 row holds the inverter 3 that sits in the ring (0.682 V at slow_cold, 0.734 V at tt).
+`signoff run signoff/uwb_emitter.toml` passes DRC, LVS, extraction and LEF on the cell, which measured 247.07 µm² before inverter 2's NMOS was widened. inv_ring_high holds inverter 1's sizes and inv_ring_low those of inverter 3, so the project's vm3 row holds the inverter 3 that sits in the ring (0.682 V at slow_cold, 0.734 V at tt).
 
 ## Mismatch
 
-The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same supplies, decoupling and node-3 load as the tuning bench, VCTRL at 0.294 V through 10 kΩ and four mimcap_3x3 cells, and the ring kicked with `.ic v(xvcro.n4)=0`. It discards three periods and prints `prf_mhz` over the next eight. A sample whose node 3 does not swing past 10 % and 90 % of VCCA prints nothing, which voids the run and fails the row.
+The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same supplies, decoupling and node-3 load as the tuning bench, VCTRL at 0.295 V through 10 kΩ and four mimcap_3x3 cells, and the ring kicked with `.ic v(xvcro.n4)=0`. It discards three periods and prints `prf_mhz` over the next eight. A sample whose node 3 does not swing past 10 % and 90 % of VCCA prints nothing, which voids the run and fails the row.
 
-0.294 V is the tt 100 MHz setting on the extracted cell, found with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.290,0.292,0.294` (104.75, 102.24 and 99.73 MHz). The tuning bench, which the plan names for this, ran later, and the setting should be compared with its `vctrl_100mhz_v` at tt.
+0.295 V is the tt 100 MHz setting on the extracted cell. The tuning bench gives 0.2948 V for it (`vctrl_100mhz_v` at tt, in the run tabled below), and `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3,0.305` gave 106.13, 99.66, 93.27 and 86.97 MHz.
 
 | Run | Samples | PRF (MHz) | sigma / mean |
 |---|---|---|---|
-| `signoff run signoff/uwb_emitter.toml` (fixed seeds) | 40 | 95.69 to 103.68 | 1.71 % |
-| `python3 benches/prf_mc_draw.py --seed 7` | 40 | 97.56 to 103.58 | 1.45 % |
+| `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` (the row's fixed seeds) | 40 | 95.60 to 102.83 | 1.73 % |
+| `python3 benches/prf_mc_draw.py --seed 7` | 40 | not kept | 1.51 % |
 
-The second draw is a score and gates nothing. Both runs were made on 2026-12-23 on the extracted cell.
+The second draw is a score and gates nothing. Both runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the same two runs gave 1.71 % and 1.45 %.
 
 The VCTRL decap matters here. Without it, node 3 kicks M0's gate through the 10 kΩ, the 100 MHz setting moved to 0.343 V, and the PRF then fell 3.5 % for each mV. The same 40 samples then gave 5.39 %, a miss of the row. With one mimcap_3x3 the slope was 1.4 %/mV and the spread 1.40 %. These three runs were made with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` on earlier versions of the deck.
 
@@ -227,3 +227,95 @@ The model's curve from the same run, in MHz:
 | fast_n_slow_p | 377 | 303 | 196 | 24 | stall | stall |
 
 Every figure here is from schematic netlists. They must be run again on the extracted `vcro`, with `--cells` pointed at the extracted netlists for the ring and the tuning bench's logs given with `--tuning`, once both exist.
+
+## Tuning bench
+
+The `tuning` bench holds the extracted `vcro` with the load it sees in the emitter and sweeps VCTRL at every corner. It gives the prf_high and prf_low rows and the control voltages for 10, 100 and 200 MHz that the pulse and mismatch benches start from. The deck is benches/tuning.sp, and its post script, viefold/tuning.py, reads the waveforms that the deck writes and prints the figures. The post script's tests are in tests/test_tuning.py, on synthetic waveforms from tests/cases/tuning/make_cases.py.
+
+| Item | Condition |
+|---|---|
+| Supplies | VCCA and VCCB from the corner's supply through 1 nH and 0.1 Ω, with three mimcap_3x3 on VCCA and one on VCCB after the needle |
+| Control | VCTRL from an ideal source through 10 kΩ, with four mimcap_3x3 after the resistor |
+| Load on node 3 | two inv_x1 on VCCB, for the buffer's regenerating inverter (its output is the regenerated node, `n3_regen`) and the test buffer's input |
+| Start | `.ic v(xvcro.n4)=0`, no `uic`, at every point |
+| Time step | 5 ps maximum |
+
+The supplies are decoupled with MIM arrays because a moscap_8x8 is 64 devices, and four of them made every 5 ps step about 18 times slower than the ring alone. VCTRL needs its decap. Without it, M0's gate follows node 3 and node 4 through its overlap and swings from −0.33 to +0.25 V at VCTRL = 0 (tt), and node 3 then only falls to 0.29 V, which is no full swing.
+
+### Sweep
+
+The deck first takes an operating point. It ignores the `.ic`, so node 4 sits at the ring's balance point, where the loop of three inverters holds itself. That point lies within about a millivolt of inverter 3's own switching point (0.7346 V against 0.7337 V at tt on the schematic, because inverters 1 and 2 switch lower and inverter 3's gain is high), and the bench uses it as VM3 and prints it as `vm3_v`.
+
+Each VCTRL value is then one transient from the kick. ngspice pauses the run at a predicted time, the deck counts the regenerated rising edges of node 3 so far, and the run resumes until half a period after the ninth edge. The first pause is 9.5 periods of the point before, so every run follows the ring's own period. The deck counts regenerated edges rather than node 3 itself, because node 3 sags back through 90 % of VCCA while M0 charges node 4. A run also ends when its window runs out, which is 20 periods of the point before and never more than 1.4 µs, enough for nine cycles at about 7 MHz.
+
+VCTRL rises from 0 V in steps of 20 mV while the PRF stays at 100 MHz or above. From the last point above 100 MHz it goes on in steps of 5 mV, until a point has fewer than nine edges in its window (the ring has stopped or is too slow) or a steady point falls below 10 MHz. If the ring stops while its lowest PRF is above a tenth of where the 5 mV steps began, the deck also steps back from there in 5 mV until the PRF is ten times the lowest. We end the sweep at 10 MHz because every 5 mV step below it costs more simulated time than the rest of the corner. A ring that runs steadily below 10 MHz therefore has its stop voltage unexamined, and prf_min_mhz reads between about 8 and 10 MHz there, however far down the ring really goes.
+
+### Checks
+
+The post script judges every point from its waveform, and the sweep as a whole. Any failure makes it exit 1, so the run is void and both rows fail at that corner.
+
+| Check | Rule |
+|---|---|
+| Full swing | node 3 below 10 % of VCCA and then above 90 %. A full cycle is counted where node 3 crosses 90 % |
+| Runt | node 3 crossing 50 % of VCCA and turning back before it reaches the other band |
+| Regenerated edge | `n3_regen` falling from above 60 % to below 40 % of VCCB |
+| Return of node 4 | node 4 above VM3 + 50 mV and then back below VM3 |
+| Matching | from the second full cycle on, one return of node 4 since the cycle before and one regenerated edge within half a period of each full cycle, and no runt after the first full cycle |
+| Steady point | nine full cycles or more. Three periods are discarded and the spread of the rest (largest less smallest, over the mean) is 5 % or less |
+| Stop | no full cycle, with node 3 resting on its rail after its start-up fall, no runt and no regenerated edge, for at least ten periods of the last steady point |
+| Slow end | full cycles that match, too few to measure, at the last point only |
+| Sweep | steady at VCTRL = 0. The PRF never rises by more than 0.5 % from one point to the next. Points are 5 mV apart or less from the last one at ten times the lowest PRF down to the end, and no point above the end is steady |
+
+The matching skips the first full cycle, because node 4 starts from 0 V and dips through VM3 for a moment when node 3 first falls. The return of node 4 is counted since the cycle before rather than around the cycle itself, because at high PRF node 4 passes VM3 early in the period.
+
+The post script prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| prf_max_mhz | PRF at VCTRL = 0 |
+| prf_min_mhz | lowest steady full-swing PRF of the sweep |
+| vctrl_min_v | VCTRL of that point |
+| vctrl_10mhz_v, vctrl_100mhz_v, vctrl_200mhz_v | VCTRL for that PRF, interpolated in log PRF between the two steady points either side |
+| stop_v | the first VCTRL with no full cycle, where the sweep ended at a stop |
+
+A target outside the steady points gets a line saying that it was not reached, and no figure. The deck also prints `vm3_v`.
+
+### Results on the extracted cell
+
+The figures below come from `taskset -c 2-5 signoff sim signoff/uwb_emitter.toml tuning -j 4`, run on 2026-12-23 on the extracted `vcro` with inverter 2's NMOS at 1.0 µm. It took about 9 minutes on four cores. Both rows are met at every corner, with prf_high binding at slow_hot (250.5 MHz against 200) and prf_low at slow_hot too (9.79 MHz against 10).
+
+| Corner | VM3 (V) | PRF at VCTRL = 0 (MHz) | Lowest PRF (MHz), at VCTRL (V) | VCTRL for 200 MHz (V) | VCTRL for 100 MHz (V) | VCTRL for 10 MHz (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.7345 | 333.0 | 9.54 at 0.405 | 0.2134 | 0.2948 | 0.4033 |
+| slow_hot | 0.7670 | 250.5 | 9.79 at 0.495 | 0.1879 | 0.3411 | 0.4940 |
+| slow_cold | 0.6821 | 268.0 | 9.66 at 0.240 | 0.0744 | 0.1501 | 0.2390 |
+| fast_cold | 0.7321 | 451.7 | 8.81 at 0.395 | 0.2578 | 0.3103 | 0.3915 |
+| fast_hot | 0.8248 | 348.1 | 9.08 at 0.665 | 0.4240 | 0.5211 | 0.6605 |
+| slow_n_fast_p | 0.7593 | 350.1 | 8.93 at 0.460 | 0.2676 | 0.3476 | 0.4560 |
+| fast_n_slow_p | 0.7108 | 311.3 | 9.37 at 0.355 | 0.1619 | 0.2442 | 0.3527 |
+
+The first run, with inverter 2 as drawn for the lean candidate (0.5 µm NMOS), came from `taskset -c 0,1 signoff sim signoff/uwb_emitter.toml tuning -j 2` and took 19 min 12 s on two cores. It gave 308.5 MHz at tt and 230.4 MHz at slow_hot at VCTRL = 0, and the same lowest points within 0.2 MHz, but it was void at fast_hot, where node 3 only fell to 0.123 V at VCTRL = 0, 3 mV above the 10 % bound, which makes every cycle a runt. Read point by point, that ring was steady from 319.5 MHz at 0.02 V down to 9.12 MHz at 0.665 V, so only the swing at the top of the range was missing.
+
+In both runs every sweep ended below the 10 MHz floor with node 3 still at full swing, so no stop voltage was held at any corner.
+
+Node 4 falls below VM3 by only 1.5 to 4.0 mV per cycle at the lowest point of each corner (1.5 mV at fast_cold, 0.395 V), measured from the waveforms of the first run. The return of node 4 is counted against the operating point's VM3, so an error of that size in VM3 would fail a good ring.
+
+### Crossings outside CI
+
+The bench was run once at four crossings of the specification's ranges, which signoff/crossings.toml defines as corners of its own: slow and cold at 1.08 V with worst-case passives (slow_cold_low), fast and hot at 1.08 V with best-case passives (fast_hot_low), and slow and cold or fast and hot at 1.2 V with the opposite passives (slow_cold_bcs, fast_hot_wcs). The first two lines come from `signoff sim signoff/uwb_emitter.toml tuning --corner slow_cold,fast_hot --at vdd=1.08`, the same corners, and the last two from `signoff sim signoff/crossings.toml tuning --corner slow_cold_bcs,fast_hot_wcs`, all on 2026-12-23 on the extracted cell with the widened inverter 2.
+
+| Crossing | PRF at VCTRL = 0 (MHz) | Lowest PRF (MHz), at VCTRL (V) | VCTRL for 200, 100 and 10 MHz (V) |
+|---|---|---|---|
+| slow_cold_low | void (about 143) | void (last point 0.155 V) | void |
+| fast_hot_low | 300.6 | 9.31 at 0.575 | 0.3153, 0.4277, 0.5716 |
+| slow_cold_bcs | 269.5 | 9.67 at 0.240 | 0.0756, 0.1505, 0.2391 |
+| fast_hot_wcs | 347.8 | 9.07 at 0.665 | 0.4231, 0.5208, 0.6604 |
+
+Slow and cold at 1.08 V breaks the ring twice. Nine regenerated edges took 63 ns at VCTRL = 0, about 143 MHz, well short of prf_high's 200 MHz. At 0.155 V node 3 peaks at 0.966 V, below 90 % of the lower supply, so the post script fails the point as a runt and voids the run. That case is not mended and stands in signoff/pending with these figures. The first lever is inverter 2's PMOS, whose drop while it feeds M0 sets node 3's peak. The run with the lean inverter 2 gave the same picture (150.6 MHz, and a peak of 0.969 V at 0.155 V) and also a void fast_hot_wcs, which the widened NMOS mends.
+
+### Limits of the bench
+
+- The sweep stops below 10 MHz, so the stop voltage and any chatter band beyond it are not held where the ring runs on below 10 MHz, which is every corner so far. The stop case and the chatter check are exercised only by the tests.
+- VM3 is the operating point's balance of node 4, not inverter 3's own transfer curve, and node 4 passes it by only a few millivolts at the low end.
+- The deck and the post script each hold the 10 MHz floor, and they must agree.
+- A corner writes about 150 MB of waveforms into its run folder.
