@@ -32,7 +32,7 @@ The ring check (`python -m viefold.ringcheck FILE.gds ...`) flattens each top ce
 
 It prints each failed ring with its reasons, a count per file and `open_count = N` last. A file that can't be read (missing, not GDS, no top cell) ends the run with exit status 2 and no figure. `make test` runs it on every GDS in build/gds with `--require-zero`, and the `rings` bench runs it on the emitter's GDS for the guard_rings row. That row waits for the emitter top.
 
-The planted fault `ring_contact_open` removes the second contact of the lower side of every ring. With the fault planted by hand and the views rebuilt, the check reported 0.815 µm of centre line without a contact in dant_f2, and `signoff run signoff/uwb_emitter.toml` counts the fault as caught.
+The planted fault `ring_contact_open` removes the second contact of the lower side of every ring. With the patch applied to a copy of the project and the views rebuilt there, the check reported 0.815 µm of centre line without a contact in dant_f2, and `signoff run signoff/uwb_emitter.toml` counts the fault as caught.
 
 The check has three known blind spots, which stay in tests/test_ringcheck.py as listed misses. A ring cut at every corner is four rectangles, which read as body taps. A ptap ring with no pSD at all reads as an n+ diode. At the closest contact pitch one missing contact leaves 0.52 µm, which is inside the limit. A ring that was never drawn is missed too, since nothing tells the check where a ring should be.
 

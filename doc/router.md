@@ -47,7 +47,7 @@ A pin that offers the router no access box (the source of a MosFingers with an o
 | rows2 | 2, the upper flipped onto a shared VDD rail | four inverters. N2 runs from the lower row to the upper through a column, and VSS joins the outer rails through a column that passes both channels | 111.51 |
 | wide_net | 1 | the 48-finger output inverter with OUT and VSS at 4 µm | 248.20 |
 
-All three pass DRC, LVS and extraction in `signoff run signoff/uwb_emitter.toml`, against reference netlists written by hand. Outside CI, chains of 20 and 35 inverters in rows of ten (two and four rows, joined by columns) were built with `tests/speed_build.py`'s `chain()` and passed DRC and LVS against their own netlists.
+All three pass DRC, LVS and extraction in `signoff run signoff/uwb_emitter.toml`, against reference netlists written apart from the records. Outside CI, chains of 20 and 35 inverters in rows of ten (two and four rows, joined by columns) were built with `tests/speed_build.py`'s `chain()` and passed DRC and LVS against their own netlists.
 
 ## Wire resistance of the wide net
 
