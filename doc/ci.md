@@ -12,5 +12,6 @@ CI must end within 60 minutes on two cores (DR-6). The run below was made on a f
 | 2026-12-23 | 28 cells (diode arrays, guard rings and the routed chain3, rows2 and wide_net added), three faults, commit 4381c5c | 2 | 43 s |
 | 2026-12-23 | 29 cells (supply_clamp added, with wire resistance), the clamp bench at seven corners, commit e7edbaa | 2 | 2 min 52 s |
 | 2026-12-23 | 30 cells (vcro added), the prf_mc bench with 40 mismatch samples, commit 4a47ae0 | 2 | 7 min 1 s |
+| 2026-12-23 | 30 cells, the prf_mc bench and the tuning bench at seven corners with inverter 2 widened, commit 69d5d93 | 2 | 28 min 19 s |
 
-The whole emitter will add the pulse, tuning, mismatch, test-path and spectrum benches, which the plan estimates at about 40 minutes on two cores. Each issue that adds a bench renews this table.
+The tuning bench added about 21 minutes to the run before it. The whole emitter will add the pulse, test-path and spectrum benches, and the plan's estimate of about 40 minutes on two cores for all of them is now tight. Each issue that adds a bench renews this table.
