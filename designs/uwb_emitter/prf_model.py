@@ -379,6 +379,16 @@ def cell_netlists(folder):
     return "\n".join(text)
 
 
+def run_ngspice(folder, deck):
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = result.stdout + result.stderr
+    (folder / deck).with_suffix(".log").write_text(log)
+    found = SIM_ERROR.search(log)
+    if result.returncode != 0 or found:
+        raise ModelError(f"ngspice failed in {folder}: {found.group(0) if found else 'exit ' + str(result.returncode)}")
+
+
 def ring_run(folder, corner, vctrl, tstop, cells):
     if shutil.which("ngspice") is None:
         raise ModelError("ngspice is not on the PATH")
@@ -390,13 +400,7 @@ def ring_run(folder, corner, vctrl, tstop, cells):
     (folder / "run.sp").write_text("\n".join(lines + deck[1:]) + "\n")
     (folder / ".spiceinit").write_text("\n".join(spiceinit()) + "\n")
     (folder / "prf_points.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    found = SIM_ERROR.search(log)
-    if result.returncode != 0 or found:
-        raise ModelError(f"ngspice failed in {folder}: {found.group(0) if found else 'exit ' + str(result.returncode)}")
+    run_ngspice(folder, "run.sp")
     data = read_columns(folder / "prf_points.txt", ["time", "v(n3)", "v(xvcro.n4)", "v(vctrl)"])
     return data[:, 0], data[:, 1], data[:, 2]
 
@@ -525,13 +529,7 @@ def bench(folder, header_path, netlist, vdd):
     (folder / ".spiceinit").write_text("\n".join(spiceinit()) + "\n")
     for stale in ("m0_dc.txt", "m0_cap.txt", "inv3_dc.txt", "load_cap.txt"):
         (folder / stale).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "m0_dc.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = result.stdout + result.stderr
-    (folder / "m0_dc.log").write_text(log)
-    found = SIM_ERROR.search(log)
-    if result.returncode != 0 or found:
-        raise ModelError(f"ngspice failed in {folder}: {found.group(0) if found else 'exit ' + str(result.returncode)}")
+    run_ngspice(folder, "m0_dc.sp")
     for role, (width, length, fingers) in sizes.items():
         print(f"{role}: w = {width * 1e6:g} um, l = {length * 1e6:g} um, ng = {fingers}")
     print_fit(folder, vdd)
