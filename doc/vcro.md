@@ -226,6 +226,8 @@ The model's curve from the same run, in MHz:
 | slow_n_fast_p | 436 | 382 | 309 | 203 | 33 | stall |
 | fast_n_slow_p | 377 | 303 | 196 | 24 | stall | stall |
 
+The tables above predate the widening of inverter 2's NMOS to 1.0 µm. `python3 designs/uwb_emitter/prf_model.py compare --corner tt`, run again on 2026-12-23 on the schematic with the widened NMOS after `signoff sim signoff/uwb_emitter.toml m0_dc --corner tt --schematic`, gave the same fit and these ring points: 412.0 MHz from the model against 417.8 MHz simulated at 0 V (0.99), 200.0 against 195.2 MHz at 0.250 V (1.02), 108.2 against 98.3 MHz at 0.310 V (1.10) and 10.0 against 39.3 MHz at 0.357 V (0.26). The other six corners were not run again.
+
 Every figure here is from schematic netlists. They must be run again on the extracted `vcro`, with `--cells` pointed at the extracted netlists for the ring and the tuning bench's logs given with `--tuning`, once both exist.
 
 ## Tuning bench
