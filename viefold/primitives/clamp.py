@@ -199,7 +199,7 @@ class SupplyClamp(PlacedCell):
         inverter_metal = extents["inverter"]["Metal1"].transformed(inverter_trans)
         inverter_pins = {role: drawn.transformed(inverter_trans) for role, (_, drawn) in inverter.pins().items()}
         pmos = inverter.devices[1]
-        pmos_trans = inverter_trans * inverter.plan[0]
+        pmos_trans = inverter_trans * inverter.upper_trans
         pmos_gate = pmos.pins()["G"][1].transformed(pmos_trans)
 
         # MosFingers ties its well along one end only, so fingers longer than about LU.a (20 um)

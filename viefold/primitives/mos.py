@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import ORIENTATIONS, BuildError, FlatCell, Painter, PlacedCell, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import ORIENTATIONS, BuildError, FlatCell, PlacedCell, count, fmt, length, orientation, spread, um
 
 
 @lru_cache(maxsize=None)
@@ -239,7 +239,7 @@ class MosFingers(FlatCell):
 
 
 @dataclass(frozen=True)
-class Inverter:
+class Inverter(PlacedCell):
     """NMOS below, PMOS above in its NWell, gates and drains joined."""
 
     ROLES = ("A", "Y", "VDD", "VSS")
@@ -298,7 +298,7 @@ class Inverter:
 
     @cached_property
     def plan(self):
-        """PMOS placement, joining shapes and pins, in the cell's frame."""
+        """Placed NMOS and PMOS, joining shapes and pins, in the cell's frame."""
         lower, upper = self.devices
         shape = geometry(self.kit)
         # P active sits where its gate bar clears the N bar by Gat.b
@@ -322,10 +322,11 @@ class Inverter:
         shapes = [("Metal1", gate)] + [("Metal2", join) for join in joins]
         pins = {"A": ("Metal1", gate), "Y": ("Metal2", joins[1]),
                 "VDD": ("Metal1", high["S"]), "VSS": ("Metal1", low["S"])}
-        return upper_trans, shapes, pins
+        return [(lower, db.DCplxTrans()), (upper, upper_trans)], shapes, pins
 
-    def pins(self):
-        return self.plan[2]
+    @property
+    def upper_trans(self):
+        return self.plan[0][1][1]
 
     def access(self):
         """Boxes where the router may drop a via stack onto each role's pin."""
@@ -336,27 +337,6 @@ class Inverter:
         x0 = self.kit.snap_up(shapes[1][1].right + self.kit.rule("M2.b"))
         return {"A": db.DBox(x0, middle - pad.height / 2, gate.right, middle + pad.height / 2),
                 "Y": pins["Y"][1], "VDD": pins["VDD"][1], "VSS": pins["VSS"][1]}
-
-    def bbox(self):
-        lower, upper = self.devices
-        upper_trans, shapes, _ = self.plan
-        outline = lower.bbox() + upper.bbox().transformed(upper_trans)
-        for _, drawn in shapes:
-            outline += drawn
-        return outline
-
-    def draw(self, layout):
-        if layout.has_cell(self.cell_name):
-            return layout.cell(self.cell_name)
-        lower, upper = self.devices
-        upper_trans, shapes, _ = self.plan
-        cell = layout.create_cell(self.cell_name)
-        cell.insert(db.DCellInstArray(lower.draw(layout).cell_index(), db.DCplxTrans()))
-        cell.insert(db.DCellInstArray(upper.draw(layout).cell_index(), upper_trans))
-        paint = Painter(self.kit, layout, cell)
-        for layer, drawn in shapes:
-            paint.box(layer, drawn)
-        return cell
 
     def subckt(self):
         lines = [f".subckt {self.cell_name} {' '.join(self.ports)}"]
