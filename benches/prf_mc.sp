@@ -30,9 +30,13 @@ Xtest n3 n3_test vccb 0 inv_x1
 
 .ic v(xvcro.n4)=0
 
+* largest step, as in the tuning bench
+.param tmax = 20p
+.csparam tmax = {tmax}
+
 .control
 set num_threads=1
-tran 5p 400n 0 5p
+tran $&tmax 200n 0 $&tmax
 
 * three periods discarded, eight measured; a sample that stops or loses full swing prints nothing
 let full = 0.9 * v(vcca_probe)[0]
@@ -45,6 +49,9 @@ if n3_high > full
   if n3_low < empty
     let prf = 8 / (t_last - t_first) / 1e6
     echo "prf_mhz = $&prf"
+    meas tran q_vcca integ i(vcca_probe) from=t_first to=t_last
+    let ring_energy = -q_vcca * v(vcca_probe)[0] / 8 * 1e12
+    echo "ring_energy_pj = $&ring_energy"
   end
 end
 .endc

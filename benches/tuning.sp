@@ -32,6 +32,10 @@ Xtest n3 n3_test vccb 0 inv_x1
 
 .ic v(xvcro.n4)=0
 
+* largest step: 20 ps gave the verdicts of 5 ps at seven corners (vcro note)
+.param tmax = 20p
+.csparam tmax = {tmax}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -94,7 +98,8 @@ while phase < 3
     let mark = limit
   end
   stop when time > $&mark
-  tran 5p $&limit 0 5p
+  save time v(n3) v(xvcro.n4) v(n3_regen) v(vctrl_dac)
+  tran $&tmax $&limit 0 $&tmax
   let busy = 1
   while busy > 0
     let n = length(time)
@@ -123,7 +128,9 @@ while phase < 3
       if mark > limit
         let mark = limit
       end
+      * delete all also drops the save list, so every vector would be kept
       delete all
+      save time v(n3) v(xvcro.n4) v(n3_regen) v(vctrl_dac)
       stop when time > $&mark
       resume
     end

@@ -31,6 +31,9 @@ STOP_PERIODS = 10
 MONOTONIC = 0.005
 TARGETS_MHZ = (10, 100, 200)
 
+# the stop bench: a point is off when it gives no pulse for this long after the kick
+STOP_WINDOW = 2e-6
+
 WAVE_COLUMNS = ("time", "v(n3)", "v(xvcro.n4)", "v(n3_regen)", "v(vctrl_dac)")
 BALANCE_COLUMNS = ("v(xvcro.n4)", "v(vcca_probe)", "v(vccb_probe)")
 
@@ -331,24 +334,61 @@ def sweep(points):
     return figures, ordered, reason, (ordered[end] if end is not None else None)
 
 
-def run(folder):
+def stop_sweep(points):
+    """The stop bench: every point below the stop runs with full cycles, every point from it on is quiet."""
+    by_control = {}
+    for point in points:
+        key = round(point.vctrl, 6)
+        if key in by_control:
+            raise TuningError(f"two runs at {point.vctrl:.4f} V ({by_control[key].source}, {point.source})")
+        by_control[key] = point
+    ordered = [by_control[key] for key in sorted(by_control)]
+    if not ordered or abs(ordered[0].vctrl) > 1e-9:
+        raise TuningError("no point at VCTRL 0 V")
+    quiet = [number for number, point in enumerate(ordered) if point.kind == "stopped"]
+    if not quiet:
+        raise TuningError(f"the ring still runs at {ordered[-1].vctrl:.4f} V, the last point")
+    end = quiet[0]
+    if end == 0:
+        raise TuningError("the ring gives no pulse at VCTRL 0 V")
+    again = [point for point in ordered[end:] if point.kind != "stopped"]
+    if again:
+        raise TuningError(f"the ring runs again at {again[0].vctrl:.4f} V, above its stop at {ordered[end].vctrl:.4f} V")
+    stop, below = ordered[end], ordered[end - 1]
+    if stop.vctrl - below.vctrl > STEP_V + STEP_SLACK_V:
+        raise TuningError(f"{stop.vctrl - below.vctrl:.4f} V between the last running point and the stop, "
+                          f"more than {STEP_V} V")
+    if stop.window < STOP_WINDOW * (1 - 1e-3):
+        raise TuningError(f"the stop at {stop.vctrl:.4f} V was held for {stop.window * 1e9:.1f} ns, "
+                          f"less than {STOP_WINDOW * 1e9:.0f} ns")
+    return {"stop_v": stop.vctrl, "below_stop_v": below.vctrl}, ordered
+
+
+def read_points(folder):
     folder = Path(folder)
     vm3, vcca, vccb = read_balance(folder / "tuning_balance.txt")
     files = sorted(folder.glob("tuning_[0-9]*.txt"), key=lambda path: int(path.stem.split("_")[1]))
     if not files:
         raise TuningError(f"{folder}: no waveform files")
-    points = [analyse(read_wave(path), vm3, vcca, vccb, path.name) for path in files]
-    return sweep(points)
+    return [analyse(read_wave(path), vm3, vcca, vccb, path.name) for path in files]
 
 
-def report(figures, ordered, reason, stop, out=None):
-    out = out or sys.stdout
+def run(folder):
+    return sweep(read_points(folder))
+
+
+def report_points(ordered, out):
     for point in ordered:
         if point.steady:
             print(f"  {point.vctrl:.4f} V  {point.prf_mhz:10.4f} MHz  spread {point.spread:.2%}", file=out)
         else:
             print(f"  {point.vctrl:.4f} V  {point.kind}, {point.rises} full cycles in {point.window * 1e9:.1f} ns",
                   file=out)
+
+
+def report(figures, ordered, reason, stop, out=None):
+    out = out or sys.stdout
+    report_points(ordered, out)
     if reason == "stopped":
         print(f"stop_v = {stop.vctrl:.6g}", file=out)
     elif reason == "slow":
@@ -368,11 +408,18 @@ def report(figures, ordered, reason, stop, out=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--stop", action="store_true", help="judge the stop bench's points")
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         print("tuning: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        if arguments.stop:
+            figures, ordered = stop_sweep(read_points(arguments.folder))
+            report_points(ordered, sys.stdout)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         figures, ordered, reason, stop = run(arguments.folder)
     except TuningError as error:
         print(f"tuning: {error}", file=sys.stderr)
