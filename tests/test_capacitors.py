@@ -2,10 +2,11 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from viefold import build, kit as kits
-from viefold.primitives import BuildError, MimCapArray, MosCapArray
+from viefold.primitives import BuildError, MimCapArray, MosCapArray, RoutedMimCap
 from viefold.tiler import tile
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,3 +153,74 @@ def test_tolerance_edges(primitive):
 def test_missing_or_garbled_figures_fail(text, words):
     with pytest.raises(ValueError, match=words):
         read_figures(text)
+
+
+# MIM plates taken down to Metal1 for routed rows
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
+
+
+def reached(record):
+    """For each pin, the plates (TOP on TopMetal1, BOTTOM on Metal5) that its metal joins through the cuts."""
+    layout = db.Layout()
+    layout.dbu = SG13G2.dbu
+    cell = record.draw(layout)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: extractor.make_layer(layout.layer(*SG13G2.layer(name)), name) for name in STACK}
+    for lower, upper in zip(STACK, STACK[1:]):
+        extractor.connect(layers[lower])
+        extractor.connect(layers[lower], layers[upper])
+    extractor.connect(layers["TopMetal1"])
+    extractor.extract_netlist()
+
+    def net(layer, point):
+        found = extractor.probe_net(layers[layer], point)
+        return None if found is None else found.cluster_id
+
+    mim = next(drawn for layer, drawn in record.plan[0] if layer == "MIM")
+    plates = {"TOP": net("TopMetal1", mim.center()),
+              "BOTTOM": net("Metal5", db.DPoint(mim.left - 0.3, mim.center().y))}
+    return {role: {plate for plate, joined in plates.items() if joined == net("Metal1", bar.center())}
+            for role, (_, bar) in record.pins().items()}
+
+
+@pytest.mark.parametrize("sizes", [(1, 1, 17.3, 50.3), (2, 3, 5.0, 5.0), (1, 1, 1.14, 1.145)])
+def test_routed_mim_pins_reach_their_own_plate(sizes):
+    record = RoutedMimCap(SG13G2, *sizes, nets=("VCTRL", "VSS"))
+    assert {role: layer for role, (layer, _) in record.pins().items()} == {"TOP": "Metal1", "BOTTOM": "Metal1"}
+    assert reached(record) == {"TOP": {"TOP"}, "BOTTOM": {"BOTTOM"}}
+
+
+def test_routed_mim_access_clears_its_stack():
+    record = RoutedMimCap(SG13G2, 1, 1, 17.3, 50.3, nets=("VCTRL", "VSS"))
+    shapes, pins = record.plan
+    for role, access in record.access().items():
+        bar = pins[role][1]
+        assert bar.contains(access.p1) and bar.contains(access.p2)
+        assert access.width() >= 0.29 - 1e-9 and access.height() >= 0.5 - 1e-9
+        stack = [drawn for layer, drawn in shapes if layer in ("Metal2", "Metal3") and drawn.overlaps(bar)]
+        assert stack and min(drawn.left for drawn in stack) - access.right >= SG13G2.rule("M2.e") - 1e-9
+
+
+def test_routed_mim_island_keeps_clear_of_the_bottom_plate():
+    record = RoutedMimCap(SG13G2, 1, 1, 7.0, 7.0)
+    metal5 = [drawn for layer, drawn in record.plan[0] if layer == "Metal5"]
+    plate = max(metal5, key=lambda drawn: drawn.area())
+    island = min(metal5, key=lambda drawn: drawn.top)
+    assert plate.bottom - island.top == pytest.approx(SG13G2.rule("M5.e"))
+    via = next(drawn for layer, drawn in record.plan[0] if layer == "TopVia1")
+    assert island.enlarged(-SG13G2.rule("TV1.c"), -SG13G2.rule("TV1.c")).contains(via.p1)
+    assert island.enlarged(-SG13G2.rule("TV1.c"), -SG13G2.rule("TV1.c")).contains(via.p2)
+
+
+def test_routed_mim_writes_the_arrays_lines():
+    routed = RoutedMimCap(SG13G2, 2, 3, 4.0, 6.0, nets=("N4", "VSS"))
+    array = MimCapArray(SG13G2, 2, 3, 4.0, 6.0, nets=("N4", "VSS"))
+    assert routed.cell_name == "mimcap_routed_2x3_w4_l6"
+    assert routed.subckt()[1:] == array.subckt()[1:]
+    assert routed.nominal() == array.nominal()
+
+
+def test_routed_mim_keeps_the_arrays_limits():
+    with pytest.raises(BuildError, match="above the kit's largest MIM of 5625.0 um2"):
+        RoutedMimCap(SG13G2, 1, 1, 75.0, 75.005)
+

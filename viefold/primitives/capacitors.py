@@ -7,7 +7,7 @@ import klayout.db as db
 
 from viefold.kit import Kit
 from viefold.primitives.common import BuildError, FlatCell, Painter, count, fmt, length, orientation, spread, um
-from viefold.primitives.mos import MosFingers, box, geometry
+from viefold.primitives.mos import MosFingers, access_pad, box, geometry
 
 EPSILON_0 = 8.8541878128e-12  # F/m
 
@@ -266,3 +266,80 @@ class MimCapArray(FlatCell):
             for column in range(self.columns):
                 lines.append(f"XC{row}_{column} TOP BOTTOM {self.MODEL} w={um(self.w)} l={um(self.l)}")
         return lines + [".ends"]
+
+
+def stack_side(kit):
+    """Side of a via stack's landings: two cuts a side from Via1 to Via4, and Metal5 round a TopVia1."""
+    rule = kit.rule
+    cut = max(rule(f"V{level}.a") for level in range(1, 5))
+    space = max(rule(f"V{level}.b") for level in range(1, 5))
+    return kit.snap_up(max(2 * cut + space + 2 * stack_margin(kit), rule("TV1.a") + 2 * rule("TV1.c")))
+
+
+def stack_margin(kit):
+    """Metal round the cuts of a stack, the endcap rule on every side."""
+    return max(kit.rule(f"{name}.c1") for name in ("V1", "V2", "V3", "V4", "M2", "M3", "M4", "M5"))
+
+
+def stack(kit, landing, top):
+    """Metal2 to the given top metal over a square landing, with a grid of cuts between each pair from Metal1 up."""
+    rule, side = kit.rule, landing.width()
+    shapes = [(f"Metal{level}", landing) for level in range(2, top + 1)]
+    for level in range(1, top):
+        size = rule(f"V{level}.a")
+        offsets = spread(kit, side, size, size + rule(f"V{level}.b"), stack_margin(kit))
+        for dx in offsets:
+            for dy in offsets:
+                shapes.append((f"Via{level}", box(kit, landing.left + dx, landing.bottom + dy,
+                                                  landing.left + dx + size, landing.bottom + dy + size)))
+    return shapes
+
+
+@dataclass(frozen=True)
+class RoutedMimCap(MimCapArray):
+    """A MimCapArray whose plates come down to Metal1 pins through via stacks, so that it can sit in a routed row."""
+
+    @property
+    def cell_name(self):
+        return f"mimcap_routed_{self.rows}x{self.columns}_w{fmt(self.w)}_l{fmt(self.l)}"
+
+    @cached_property
+    def plan(self):
+        """The array, a stack from each plate at its right end, and a Metal1 bar at the foot of each stack."""
+        kit, rule = self.kit, self.kit.rule
+        shapes, plates = MimCapArray.plan.func(self)
+        bottom, top = plates["BOTTOM"][1], plates["TOP"][1]
+        side = stack_side(kit)
+        pad = access_pad(kit)
+        space = kit.snap_up(max(rule("M2.e"), rule("M3.e")))
+
+        # both stacks sit under the middle of a TM1.a tab that ends flush with the top plate's sheet
+        x = kit.snap(top.right - rule("TM1.a") / 2 - side / 2)
+
+        # BOTTOM: a Metal5 tab above the bottom plate, down to Metal1
+        low = box(kit, x, bottom.top, x + side, bottom.top + side)
+        shapes += stack(kit, low, 5)
+
+        # TOP: a TopMetal1 tab down past the bottom plate to a Metal5 island M5.e clear of it, then on down
+        high = box(kit, x, bottom.bottom - rule("M5.e") - side, x + side, bottom.bottom - rule("M5.e"))
+        shapes += stack(kit, high, 5)
+        middle = high.center()
+        half = rule("TV1.a") / 2
+        shapes.append(("TopVia1", box(kit, middle.x - half, middle.y - half, middle.x + half, middle.y + half)))
+        foot = min(high.bottom, middle.y - half - rule("TV1.d"))
+        shapes.append(("TopMetal1", box(kit, top.right - rule("TM1.a"), foot, top.right, top.bottom)))
+
+        # The bars reach left of each stack far enough for the router's pad to
+        # land M2.e and M3.e clear of the stack's own Metal2 and Metal3.
+        reach = kit.snap_up(space + pad.width)
+        pins = {}
+        for role, landing in (("TOP", high), ("BOTTOM", low)):
+            bar = box(kit, landing.left - reach, landing.bottom, landing.right, landing.top)
+            shapes.append(("Metal1", bar))
+            pins[role] = ("Metal1", bar)
+        return shapes, pins
+
+    def access(self):
+        """The left end of each Metal1 bar, clear of its stack, where the router may drop its via stack."""
+        width = access_pad(self.kit).width
+        return {role: box(self.kit, bar.left, bar.bottom, bar.left + width, bar.top) for role, (_, bar) in self.plan[1].items()}
