@@ -87,6 +87,8 @@ REFUSED = {
     "narrow_width": ["bad: net N1: width 0.195 um is below the kit's minimum of 0.2 um"],
     "too_many_tracks": ["bad, row 0: its channel needs 17 tracks, more than the 16 it may hold",
                         "net 'N16' finds no track"],
+    "mim_rail_on_metal5": ["bad: entry cap BOTTOM is on Metal5, and rails reach Metal1 pins only (net 'VSS')"],
+    "mim_strap_across": ["bad, row 0: entry cap cannot reach its bottom rail (VSS) without crossing its own Metal1"],
 }
 
 

@@ -279,6 +279,9 @@ def tile(name, block):
         for row, entry, role, layer, pin, box in found:
             side = next((side for side in ("bottom", "top") if row.rails.get(side) == net), None)
             if side is not None:
+                if layer != "Metal1":
+                    raise BuildError(f"{name}: entry {entry} {role} is on {layer}, and rails reach Metal1 pins only "
+                                     f"(net {net!r})")
                 owner, owner_side = rail_owner(rows, row, side)
                 row.straps.append((net, owner, owner_side, entry, pin))
                 groups.setdefault(net, {}).setdefault(("rail", owner.index, owner_side), (owner, owner_side))
