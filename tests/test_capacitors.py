@@ -224,3 +224,18 @@ def test_routed_mim_keeps_the_arrays_limits():
     with pytest.raises(BuildError, match="above the kit's largest MIM of 5625.0 um2"):
         RoutedMimCap(SG13G2, 1, 1, 75.0, 75.005)
 
+
+def test_vctrl_decap_sits_in_vcro():
+    placed = tile("vcro", BLOCKS["vcro"])
+    decap = next(placement for placement in placed.placements if placement.entry == "cvctrl")
+    assert type(decap.record).__name__ == "RoutedMimCap"
+    assert decap.record.nominal() == pytest.approx(1.31e-12, rel=0.02)
+    assert min(decap.record.w, decap.record.l) >= 7.0
+    assert placed.nets["VCTRL"] == (("cvctrl", "TOP"), ("m0", "G"))
+    assert ("cvctrl", "BOTTOM") in placed.nets["VSS"]
+
+    # the BOTTOM pin straps straight up to the VSS rail that the ring stands on
+    bottom = decap.pins()["BOTTOM"][1]
+    rail = placed.pins["VSS"][0][1]
+    straps = [drawn for layer, drawn in placed.wires if layer == "Metal1" and drawn.bottom == pytest.approx(bottom.top)]
+    assert straps and straps[0].top == pytest.approx(rail.bottom)

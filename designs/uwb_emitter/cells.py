@@ -224,11 +224,22 @@ def source(name, d, g, s, b, size):
             "orientation": "MX", "nets": {"D": d, "G": g, "S": s, "B": b}}
 
 
-# ring oscillator: inverters 1 and 2 into node 3, M0 from node 3 into node 4, inverter 3 back to node 1
+# VCTRL decap: one cap_cmim plate, as wide as the ring's row, with the area of a 29.5 um square (1.31 pF)
+VCTRL_DECAP = (17.3, 50.3)
+
+
+def decap(name, top, bottom, w, l):
+    return {"name": name, "primitive": "RoutedMimCap", "rows": 1, "columns": 1, "w": w, "l": l,
+            "orientation": "R0", "nets": {"TOP": top, "BOTTOM": bottom}}
+
+
+# ring oscillator: inverters 1 and 2 into node 3, M0 from node 3 into node 4, inverter 3 back to node 1,
+# over its VCTRL decap on a shared VSS rail
 
 BLOCKS["vcro"] = {
     "kit": KIT, "ports": ["VCCA", "VSS", "VCTRL", "N3"], "nets": ["N1", "N2", "N4"], "labels": ["N4"],
-    "rows": [{"entries": [stage("inv1", "N1", "N2", *RING_HIGH, ("VCCA", "VSS")),
+    "rows": [{"entries": [decap("cvctrl", "VCTRL", "VSS", *VCTRL_DECAP)], "rails": {"top": "VSS"}},
+             {"entries": [stage("inv1", "N1", "N2", *RING_HIGH, ("VCCA", "VSS")),
                           stage("inv2", "N2", "N3", *RING_DRIVER, ("VCCA", "VSS")),
                           source("m0", "N4", "VCTRL", "N3", "VCCA", M0),
                           stage("inv3", "N4", "N1", *RING_LOW, ("VCCA", "VSS"))],
