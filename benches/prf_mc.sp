@@ -12,17 +12,12 @@ Lccb_needle vccb_probe vccb_needle 1n
 Rccb_needle vccb_needle vccb 0.1
 Xdecap_b1 vccb 0 mimcap_3x3
 
-* VCTRL at the tt 100 MHz setting, through the DAC's 10 kOhm and decoupled after it, so that
-* node 3 cannot kick M0's gate
+* VCTRL at the tt 100 MHz setting, through the DAC's 10 kOhm and decoupled inside vcro
 * 0.295 V gave 99.66 MHz on the extracted cell without mismatch in
 *   signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3,0.305
 .param vctrl = 0.295
 Vctrl_dac vctrl_dac 0 {vctrl}
 Rctrl_dac vctrl_dac vctrl 10k
-Xdecap_c1 vctrl 0 mimcap_3x3
-Xdecap_c2 vctrl 0 mimcap_3x3
-Xdecap_c3 vctrl 0 mimcap_3x3
-Xdecap_c4 vctrl 0 mimcap_3x3
 
 Xvcro vcca 0 vctrl n3 vcro
 Xregen n3 n3_regen vccb 0 inv_x1

@@ -10,15 +10,9 @@ Lccb_needle vccb_probe vccb_needle 1n
 Rccb_needle vccb_needle vccb 0.1
 Xdecap_b1 vccb 0 mimcap_3x3
 
-* VCTRL from a resistive DAC, decoupled at the ring
-* Without the decap, M0's gate follows node 4 through its overlap and swings from -0.32 to
-* +0.25 V at VCTRL = 0, which the hand model does not describe.
+* VCTRL from a resistive DAC, decoupled inside vcro
 Vctrl_dac vctrl_dac 0 {vctrl}
 Rctrl_dac vctrl_dac vctrl 10k
-Xdecap_c1 vctrl 0 mimcap_3x3
-Xdecap_c2 vctrl 0 mimcap_3x3
-Xdecap_c3 vctrl 0 mimcap_3x3
-Xdecap_c4 vctrl 0 mimcap_3x3
 
 Xvcro vcca 0 vctrl n3 vcro
 

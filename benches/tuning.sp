@@ -14,15 +14,9 @@ Lccb_needle vccb_probe vccb_needle 1n
 Rccb_needle vccb_needle vccb 0.1
 Xdecap_b1 vccb 0 mimcap_3x3
 
-* VCTRL from a resistive DAC, decoupled at the ring as in the emitter's decap block
-* Without the decap, M0's gate swings from -0.33 to +0.25 V at VCTRL = 0 and node 3 only
-* falls to 0.29 V, so the ring has no full swing there.
+* VCTRL from a resistive DAC, decoupled inside vcro
 Vctrl_dac vctrl_dac 0 0
 Rctrl_dac vctrl_dac vctrl 10k
-Xdecap_c1 vctrl 0 mimcap_3x3
-Xdecap_c2 vctrl 0 mimcap_3x3
-Xdecap_c3 vctrl 0 mimcap_3x3
-Xdecap_c4 vctrl 0 mimcap_3x3
 
 Xvcro vcca 0 vctrl n3 vcro
 
