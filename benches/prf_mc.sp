@@ -13,8 +13,8 @@ Rccb_needle vccb_needle vccb 0.1
 Xdecap_b1 vccb 0 mimcap_3x3
 
 * VCTRL at the tt 100 MHz setting, through the DAC's 10 kOhm and decoupled inside vcro
-* 0.295 V gave 99.66 MHz on the extracted cell without mismatch in
-*   signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3,0.305
+* 0.295 V gave 99.41 MHz on the extracted cell with its own decap, without mismatch, in
+*   signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3
 .param vctrl = 0.295
 Vctrl_dac vctrl_dac 0 {vctrl}
 Rctrl_dac vctrl_dac vctrl 10k
