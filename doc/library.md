@@ -24,6 +24,7 @@ Every primitive is a frozen dataclass that holds its kit, its sizes, its nets (i
 | `TransmissionGatePair` | IN0, IN1, OUT, SEL, VDD, VSS | nmos, pmos and inverter, each with fingers, w and l (the inverter as nmos and pmos) |
 | `MosCapArray` | G, B | rows, columns, fingers, w, l |
 | `MimCapArray` | TOP, BOTTOM | rows, columns, w, l |
+| `RoutedMimCap` | TOP, BOTTOM | rows, columns, w, l |
 | `Resistor` | PLUS, MINUS, B | segments, w, l |
 | `DiodeArray` | PAD, RING, SUB | kind (dantenna or dpantenna), fingers, w, l, pitch |
 | `GuardRing` | RING | kind (ptap or ntap), width, height, pitch |

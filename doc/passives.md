@@ -2,12 +2,13 @@
 
 ## Capacitor arrays
 
-The emitter needs decoupling on VCCA, VCCB and VCTRL, and a capacitor C1 of about 50 fF on node 4 of the ring oscillator. Two primitives cover both. `MosCapArray` is a grid of sg13_lv_nmos gate capacitors, and `MimCapArray` is a grid of cap_cmim units. Each is one record, so its layout and its netlist come from the same sizes, and each reports its own nominal value with `nominal()`, in farads.
+The emitter needs decoupling on VCCA, VCCB and VCTRL, and a capacitor C1 of about 50 fF on node 4 of the ring oscillator. Two primitives cover both. `MosCapArray` is a grid of sg13_lv_nmos gate capacitors, and `MimCapArray` is a grid of cap_cmim units. `RoutedMimCap` is a `MimCapArray` that can sit in a routed row. Each is one record, so its layout and its netlist come from the same sizes, and each reports its own nominal value with `nominal()`, in farads.
 
 | Primitive | Roles | Size keys |
 |---|---|---|
 | `MosCapArray` | G (the gates), B (source, drain and body) | rows, columns, fingers, w, l |
 | `MimCapArray` | TOP (TopMetal1 plate), BOTTOM (Metal5 plate) | rows, columns, w, l |
+| `RoutedMimCap` | TOP, BOTTOM (each a Metal1 pin at the foot of its plate's via stack) | rows, columns, w, l |
 
 For a MOS array, w and l are the size of one finger and fingers is the number of fingers in each unit, as for `MosFingers`. For a MIM array, w and l are the sides of one unit's MIM.
 
@@ -41,6 +42,25 @@ The netlist has one cap_cmim line for each unit, with the top plate first:
     ...
 
 The nominal value is the area and perimeter capacitance of the kit's cmim model at the typical corner, 1.5 fF/µm² and 0.04 fF/µm, summed over the units.
+
+### MIM capacitors in routed rows
+
+A rail reaches Metal1 pins only and the router reaches Metal1 and Metal2 pins only, so a `MimCapArray` cannot join a routed row. The tiler refuses its Metal5 BOTTOM on a rail, and its TopMetal1 TOP gives the router no access. `RoutedMimCap` is the same array with each plate brought down to Metal1 at its right-hand end. Its sizes, limits, netlist lines and nominal value are those of `MimCapArray`, and only the cell name differs:
+
+    .subckt mimcap_routed_1x1_w17p3_l50p3 TOP BOTTOM
+    XC0_0 TOP BOTTOM cap_cmim w=17.3u l=50.3u
+    .ends
+
+Both stacks lie outside the plates, under the middle of a TM1.a-wide (1.64 µm) strip at the right-hand end of the top sheet:
+
+- BOTTOM: a Metal5 tab grows out of the bottom plate's upper edge and carries Via4 down to Via1 onto Metal1.
+- TOP: a TopMetal1 tab runs down from the sheet, across the bottom plate's margin, to one TopVia1 on a Metal5 island M5.e (0.24 µm) below the bottom plate, and the same stack continues down to Metal1.
+
+The landings of a stack are 0.7 µm square, which holds 2 × 2 cuts of every via level at V.b and encloses a TopVia1 by TV1.c. Each stack ends in a Metal1 bar that reaches 0.53 µm to its left, and that bar is the pin. The router's access box is the bar's left 0.29 µm, where its Via1 pad keeps M2.e and M3.e (0.24 µm) clear of the stack's own Metal2 and Metal3. Upright (R0), BOTTOM sits at the top of the cell and TOP at the bottom, which suits a row whose top rail carries BOTTOM and whose channel lies below, as in `vcro`. Turned (MX), BOTTOM reaches a bottom rail and TOP the channel above. An upright cell on a bottom rail is refused, because the strap from BOTTOM would cross its own TOP pin.
+
+No plate is too small for its stacks. They hang outside the plates, and the top sheet grows to TM1.a on small arrays, so the tab always fits under it. The TopMetal1 tab over the bottom plate's 0.6 µm margin adds a little wiring capacitance between the plates (part of the 14.6 fF between VCTRL and VSS in the extracted `vcro`).
+
+tests/test_capacitors.py extracts the connectivity of three such cells (the `vcro` decap, a 2 × 3 array and the smallest unit) with KLayout and holds each pin to its own plate alone. It also checks the access box against the stack and the island's clearance. The `vcro` decap passes DRC, LVS and extraction inside `vcro` in the sign-off run that the note "Ring oscillator" cites. The kit's run_drc.py, run on its own outside the sign-off, found nothing in the two good cases of tests/cases/routing/ that hold a `RoutedMimCap`, in the 2 × 3 array and in the smallest unit.
 
 ### Cells
 

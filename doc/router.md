@@ -10,7 +10,7 @@ A row written as a dict can name its rails and flip:
 {"entries": [...], "rails": {"bottom": "VSS", "top": "VDD"}, "flip": True}
 ```
 
-Each rail is a Metal1 bar along the whole row, M1.e below the lowest entry or above the highest one. It is two Via1 landings wide (0.58 µm) unless the block gives the net a width. Every pin of a rail's net reaches it on a straight Metal1 strap of the pin's own width, so an inverter's body tap and source comb join the rail without the router. A strap that would cross other Metal1 of its own entry stops the build. Where the pin has Metal1 of another net within M1.e (a MosFingers body tap beside its own source bar), a full-width strap would turn the pin into a wide line and M1.e would then ask 0.22 µm of the bar. Such a strap is drawn 0.99 µm wide, short of M1.e's 1 µm parallel run. A PMOS current source whose body sits on the top rail is therefore placed flipped (MX), with its tap on top.
+Each rail is a Metal1 bar along the whole row, M1.e below the lowest entry or above the highest one. It is two Via1 landings wide (0.58 µm) unless the block gives the net a width. Every pin of a rail's net reaches it on a straight Metal1 strap of the pin's own width, so an inverter's body tap and source comb join the rail without the router. A rail pin on any other metal is refused, so a MIM capacitor joins a routed row as a `RoutedMimCap`, whose plates come down to Metal1 pins (see the note "Passives and switches"). A strap that would cross other Metal1 of its own entry stops the build. Where the pin has Metal1 of another net within M1.e (a MosFingers body tap beside its own source bar), a full-width strap would turn the pin into a wide line and M1.e would then ask 0.22 µm of the bar. Such a strap is drawn 0.99 µm wide, short of M1.e's 1 µm parallel run. A PMOS current source whose body sits on the top rail is therefore placed flipped (MX), with its tap on top.
 
 A flipped row is mirrored about x (MX). When the top rail of one row and the bottom rail of the next carry the same net, the two rows share that rail, which is drawn once. In rows2 the upper row is flipped so that both rows hang off one VDD rail. The lower row's channel then moves below it. A row whose two rails are both shared has no room for its channel and is refused.
 
@@ -36,6 +36,8 @@ Each of these stops the build with a message that names the block and the net, a
 | a net with one terminal that is not a port | `bad: net 'N9' has only one terminal (inv2 Y) and is not a port` |
 | a width below the kit's minimum | `bad: net N1: width 0.195 um is below the kit's minimum of 0.2 um for its Metal2 and Metal3 wires` |
 | 17 nets across one channel | `bad, row 0: its channel needs 17 tracks, more than the 16 it may hold, so net 'N16' finds no track` |
+| a `MimCapArray` whose Metal5 BOTTOM is on a rail | `bad: entry cap BOTTOM is on Metal5, and rails reach Metal1 pins only (net 'VSS')` |
+| an upright `RoutedMimCap` on a bottom rail, whose strap from BOTTOM would cross its own TOP pin | `bad, row 0: entry cap cannot reach its bottom rail (VSS) without crossing its own Metal1` |
 
 A pin that offers the router no access box (the source of a MosFingers with an odd number of fingers, for example), a supply strap that would cross its own entry's Metal1 and a riser with no room beside its neighbours are refused too.
 

@@ -124,24 +124,34 @@ Its weak points are those the tables show. The mismatch figure at slow_cold is w
 
 ## Layout
 
-`vcro` is one routed row on a VSS rail below and a VCCA rail above: inverter 1, inverter 2, M0 and inverter 3, left to right, with the sizes of the chosen candidate except for inverter 2's NMOS. That NMOS also sinks M0's current out of node 4 while node 3 is low, and at 0.5 µm it left node 3 at 0.123 V at fast_hot with VCTRL = 0, above the 10 % that counts as a full swing (see the tuning results). It is drawn 1.0 µm wide, which brings node 3 down to 0.060 V there on the schematic. M0 is placed flipped (MX), so that its body tap faces the VCCA rail, and its two fingers give the router the source stripe that node 3 lands on. Nodes 1, 2 and 4 and node 3 run on Metal2 tracks in the channel above the row. Node 4 carries a label, so benches reach it as `xvcro.n4` in the extracted netlist. The ports are VCCA, VSS, VCTRL and N3.
+`vcro` has two rows that share a VSS rail. The upper row is the ring, on that VSS rail below and a VCCA rail above: inverter 1, inverter 2, M0 and inverter 3, left to right, with the sizes of the chosen candidate except for inverter 2's NMOS. That NMOS also sinks M0's current out of node 4 while node 3 is low, and at 0.5 µm it left node 3 at 0.123 V at fast_hot with VCTRL = 0, above the 10 % that counts as a full swing (see the tuning results). It is drawn 1.0 µm wide, which brings node 3 down to 0.060 V there on the schematic. M0 is placed flipped (MX), so that its body tap faces the VCCA rail, and its two fingers give the router the source stripe that node 3 lands on. Nodes 1, 2 and 4, node 3 and VCTRL run on Metal2 tracks in the channel above the ring. Node 4 carries a label, so benches reach it as `xvcro.n4` in the extracted netlist. The ports are VCCA, VSS, VCTRL and N3.
 
-`signoff run signoff/uwb_emitter.toml` passes DRC, LVS, extraction and LEF on the cell, which measured 247.07 µm² before inverter 2's NMOS was widened. inv_ring_high holds inverter 1's sizes and inv_ring_low those of inverter 3, so the project's vm3 row holds the inverter 3 that sits in the ring (0.682 V at slow_cold, 0.734 V at tt).
+The lower row holds the VCTRL decap (entry cvctrl), one cap_cmim plate of 17.3 × 50.3 µm drawn as a `RoutedMimCap`, whose plates come down to Metal1 pins (see the note "Passives and switches"). Its nominal value is 1.311 pF, the area of a 29.5 µm square, against 1.379 pF for the four mimcap_3x3 that the benches used to hang on VCTRL. One plate adds one device to the extracted netlist, where four mimcap_3x3 added 36. The top plate takes VCTRL, so that the bottom plate on VSS lies between it and everything below, and charge coupled in from the ring's wiring or the substrate lands on ground rather than on M0's gate. The bottom plate's pin straps straight up to the shared VSS rail. VCTRL leaves the top plate's pin into a channel below the decap, climbs a Metal3 column right of both rows and reaches M0's gate from the ring's channel.
+
+| Decap plate | Nominal (pF) | Cell (µm) | Area (µm²) |
+|---|---|---|---|
+| 17.3 × 50.3 µm, as wide as the ring's row (drawn) | 1.311 | 19.88 × 67.40 | 1339.8 |
+| 29.5 × 29.5 µm | 1.310 | 32.06 × 46.60 | 1493.8 |
+
+The plate is as wide as the ring's row because a square one leaves 12.7 µm of the row's width empty beside the ring. The first row's area comes from the sign-off run below, and the square's from the tiler's outline only, as it was not signed off. A MIM over the ring itself would save most of the area, since the ring uses no metal above Metal3, but the tiler places no entry over another.
+
+`taskset -c 4,5 signoff run signoff/uwb_emitter.toml --only drc,lvs,pex,lef` passed DRC, LVS, extraction and LEF on `vcro` on 2026-12-23, as on every other cell but ring_bare, whose LVS stands in signoff/pending, with vcro.area_um2 = 1339.8 and vcro.wiring_fF = 46.78. The cell measured 247.07 µm² without the decap and before inverter 2's NMOS was widened. The extracted netlist holds the plate as one cap_cmim of 17.3 × 50.3 µm, 14.6 fF of wiring between VCTRL and VSS (mostly the top plate's tab over the bottom plate's margin), and 2.5 fF from VCTRL to node 4 and 1.0 fF to node 3, most of it along M0's gate and the VCTRL riser beside node 4's. inv_ring_high holds inverter 1's sizes and inv_ring_low those of inverter 3, so the project's vm3 row holds the inverter 3 that sits in the ring (0.682 V at slow_cold, 0.734 V at tt).
 
 ## Mismatch
 
-The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same supplies, decoupling and node-3 load as the tuning bench, VCTRL at 0.295 V through 10 kΩ and four mimcap_3x3 cells, and the ring kicked with `.ic v(xvcro.n4)=0`. It discards three periods and prints `prf_mhz` over the next eight. A sample whose node 3 does not swing past 10 % and 90 % of VCCA prints nothing, which voids the run and fails the row.
+The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same supplies, decoupling and node-3 load as the tuning bench, VCTRL at 0.295 V through 10 kΩ into the cell's own decap, and the ring kicked with `.ic v(xvcro.n4)=0`. It discards three periods and prints `prf_mhz` over the next eight. A sample whose node 3 does not swing past 10 % and 90 % of VCCA prints nothing, which voids the run and fails the row.
 
-0.295 V is the tt 100 MHz setting on the extracted cell. The tuning bench gives 0.2948 V for it (`vctrl_100mhz_v` at tt, in the run tabled below), and `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3,0.305` gave 106.13, 99.66, 93.27 and 86.97 MHz.
+0.295 V is the tt 100 MHz setting on the extracted cell. The tuning bench gave 0.2948 V for it (`vctrl_100mhz_v` at tt, in the run tabled below, with the decap still in the bench). With the decap inside `vcro` and the bench's four mimcap_3x3 on VCTRL removed, `taskset -c 4,5 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3 -j 2` gave 105.86, 99.41 and 93.02 MHz. With the bench's decap the same points had given 106.13, 99.66 and 93.27 MHz, so the setting stays at 0.295 V and the slope at 1.3 % for each mV.
 
-| Run | Samples | PRF (MHz) | sigma / mean |
-|---|---|---|---|
-| `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` (the row's fixed seeds) | 40 | 95.60 to 102.83 | 1.73 % |
-| `python3 benches/prf_mc_draw.py --seed 7` | 40 | not kept | 1.51 % |
+| Run | Decap on VCTRL | Samples | PRF (MHz) | sigma / mean |
+|---|---|---|---|---|
+| `taskset -c 4,5 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 -j 2` (the row's fixed seeds) | in `vcro`, 1.311 pF | 40 | 96.48 to 103.33 | 1.49 % |
+| `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` (the row's fixed seeds) | four mimcap_3x3 in the bench | 40 | 95.60 to 102.83 | 1.73 % |
+| `python3 benches/prf_mc_draw.py --seed 7` | four mimcap_3x3 in the bench | 40 | not kept | 1.51 % |
 
-The second draw is a score and gates nothing. Both runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the same two runs gave 1.71 % and 1.45 %.
+The draw with seed 7 is a score and gates nothing, and it was not run again with the decap in the cell. All three runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the last two gave 1.71 % and 1.45 %. On the same seeds the spread fell from 1.73 % to 1.49 %, well inside the row's 5 %. The cause was not looked into, and the row's 40 samples scatter by about 11 % of the sigma between independent draws.
 
-The VCTRL decap matters here. Without it, node 3 kicks M0's gate through the 10 kΩ, the 100 MHz setting moved to 0.343 V, and the PRF then fell 3.5 % for each mV. The same 40 samples then gave 5.39 %, a miss of the row. With one mimcap_3x3 the slope was 1.4 %/mV and the spread 1.40 %. These three runs were made with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` on earlier versions of the deck.
+The VCTRL decap matters here. Without it, node 3 kicks M0's gate through the 10 kΩ, the 100 MHz setting moved to 0.343 V, and the PRF then fell 3.5 % for each mV. The same 40 samples then gave 5.39 %, a miss of the row. With one mimcap_3x3 the slope was 1.4 %/mV and the spread 1.40 %. These three runs were made with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` on earlier versions of the deck, with the decap in the bench.
 
 ## Hand model
 
@@ -159,7 +169,7 @@ The `m0_dc` bench (benches/m0_dc.sp, run as a command bench on `vcro`) takes the
 
 T1 and VP come from one simulated point, the ring at VCTRL = 0 V (benches/prf_points.sp, run by the model's `compare` command). Node 4's peak hardly moves with VCTRL (1.13 to 1.16 V at tt), so VP is held at that point's value. T1 does not stay put. At tt it grows from 2.1 ns at 0 V to 5.4 ns at 0.33 V, almost all of it in the delay from node 4 falling through VM3 to node 3 rising, because node 4 creeps through VM3 and inverter 3 answers late. We split T1 at node 3's rise and scale that delay by the cube root of the model's M0 current at VM3 against its value at 0 V. The cube root matched the tt runs from 0.2 to 0.33 V to within 15 %. The half power of a linear ramp into an inverter was off by up to 2.4 times. The rest of T1 is held.
 
-The ring deck holds `vcro` with inv_x1 for the regenerating inverter and the test buffer input, VCCA and VCCB through 1 nH and 0.1 Ω with mimcap_3x3 decoupling, and VCTRL through 10 kΩ with four mimcap_3x3 cells after the resistor. That decap is needed. Without it M0's gate follows node 4 through its overlap and swung from −0.32 to +0.25 V at VCTRL = 0 V, and the ring ran 17 % faster than with VCTRL held. Each run starts from `.ic v(xvcro.n4)=0`, uses a 5 ps maximum step, and discards three periods before measuring at least five.
+The ring deck holds `vcro` with inv_x1 for the regenerating inverter and the test buffer input, VCCA and VCCB through 1 nH and 0.1 Ω with mimcap_3x3 decoupling, and VCTRL through 10 kΩ into `vcro`, whose reference netlist holds the VCTRL decap. The fitted figures below were made with four mimcap_3x3 on VCTRL in the deck instead. That decap is needed. Without it M0's gate follows node 4 through its overlap and swung from −0.32 to +0.25 V at VCTRL = 0 V, and the ring ran 17 % faster than with VCTRL held. Each run starts from `.ic v(xvcro.n4)=0`, uses a 5 ps maximum step, and discards three periods before measuring at least five.
 
 ### Fitted figures
 
@@ -237,12 +247,12 @@ The `tuning` bench holds the extracted `vcro` with the load it sees in the emitt
 | Item | Condition |
 |---|---|
 | Supplies | VCCA and VCCB from the corner's supply through 1 nH and 0.1 Ω, with three mimcap_3x3 on VCCA and one on VCCB after the needle |
-| Control | VCTRL from an ideal source through 10 kΩ, with four mimcap_3x3 after the resistor |
+| Control | VCTRL from an ideal source through 10 kΩ into `vcro`, which holds its own decap. The results below were made with four mimcap_3x3 after the resistor in the bench instead |
 | Load on node 3 | two inv_x1 on VCCB, for the buffer's regenerating inverter (its output is the regenerated node, `n3_regen`) and the test buffer's input |
 | Start | `.ic v(xvcro.n4)=0`, no `uic`, at every point |
 | Time step | 5 ps maximum |
 
-The supplies are decoupled with MIM arrays because a moscap_8x8 is 64 devices, and four of them made every 5 ps step about 18 times slower than the ring alone. VCTRL needs its decap. Without it, M0's gate follows node 3 and node 4 through its overlap and swings from −0.33 to +0.25 V at VCTRL = 0 (tt), and node 3 then only falls to 0.29 V, which is no full swing.
+The supplies are decoupled with MIM arrays because a moscap_8x8 is 64 devices, and four of them made every 5 ps step about 18 times slower than the ring alone. VCTRL needs its decap, which `vcro` now holds. Without it, M0's gate follows node 3 and node 4 through its overlap and swings from −0.33 to +0.25 V at VCTRL = 0 (tt), and node 3 then only falls to 0.29 V, which is no full swing.
 
 ### Sweep
 
