@@ -244,8 +244,44 @@ def test_no_point_at_zero_fails():
         tuning.sweep(stop_after(ladder())[1:])
 
 
-def test_later_run_of_a_repeated_vctrl_counts():
+def repeated(first, second):
+    """The ladder with a second run at its 0.08 V point; first and second are that point's two runs."""
     points = stop_after(ladder())
-    points.insert(5, steady(points[6].vctrl, 1.0))
-    figures = tuning.sweep(points)[0]
+    first.vctrl = second.vctrl = points[7].vctrl
+    first.source, second.source = "tuning_4.txt", "tuning_8.txt"
+    points[7] = second
+    points.insert(4, first)
+    return points
+
+
+def test_agreeing_repeats_pass():
+    prf = ladder()[7].prf_mhz
+    figures = tuning.sweep(repeated(steady(0, prf), steady(0, prf)))[0]
     assert figures["prf_min_mhz"] == pytest.approx(120 * 0.8 ** 12)
+
+    points = stop_after(ladder())
+    points.append(stopped(points[-1].vctrl, points[-1].window))
+    assert tuning.sweep(points)[2] == "stopped"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("kind", ["slow", "stopped"])
+def test_repeat_of_another_kind_fails(kind, order):
+    prf = ladder()[7].prf_mhz
+    runs = [steady(0, prf), tuning.Point(0, kind, rises=5, window=1e-7)][::order]
+    with pytest.raises(tuning.TuningError, match=r"tuning_4.txt .* and tuning_8.txt .* at VCTRL 0.080000 V"):
+        tuning.sweep(repeated(*runs))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("apart, passes", [(0.0049, True), (0.0051, False)])
+def test_repeat_prf_apart(apart, passes, order):
+    prf = ladder()[7].prf_mhz
+    runs = [steady(0, prf * (1 + apart)), steady(0, prf)][::order]
+    points = repeated(*runs)
+    if passes:
+        ordered = tuning.sweep(points)[1]
+        assert ordered[7] is runs[1]
+    else:
+        with pytest.raises(tuning.TuningError, match="disagree at VCTRL 0.080000 V"):
+            tuning.sweep(points)

@@ -29,6 +29,7 @@ STEP_SLACK_V = 1e-6
 FLOOR_MHZ = 10.0
 STOP_PERIODS = 10
 MONOTONIC = 0.005
+REPEAT = 0.005
 TARGETS_MHZ = (10, 100, 200)
 
 WAVE_COLUMNS = ("time", "v(n3)", "v(xvcro.n4)", "v(n3_regen)", "v(vctrl_dac)")
@@ -274,11 +275,30 @@ def control_for(points, target_mhz):
     return None
 
 
+def compare_repeat(first, second):
+    """Two runs at one VCTRL must agree in kind and, both steady, in PRF."""
+    if first.kind == second.kind and not first.steady:
+        return
+    if first.steady and second.steady:
+        lower = min(first.prf_mhz, second.prf_mhz)
+        if abs(first.prf_mhz - second.prf_mhz) <= REPEAT * lower:
+            return
+    runs = []
+    for point in (first, second):
+        result = f"steady at {point.prf_mhz:.4f} MHz" if point.steady else point.kind
+        runs.append(f"{point.source or 'a run'} ({result})")
+    raise TuningError(f"{runs[0]} and {runs[1]} disagree at VCTRL {first.vctrl:.6f} V")
+
+
 def sweep(points):
     """Checks of the whole sweep; returns the figures and the end of the sweep."""
     by_control = {}
     for point in points:
-        by_control[round(point.vctrl, 6)] = point
+        key = round(point.vctrl, 6)
+        if key in by_control:
+            compare_repeat(by_control[key], point)
+        # keep the later run, whose window follows the fine point just below it
+        by_control[key] = point
     ordered = [by_control[key] for key in sorted(by_control)]
     if not ordered or abs(ordered[0].vctrl) > 1e-9:
         raise TuningError("no point at VCTRL 0 V")

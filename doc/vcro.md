@@ -266,7 +266,7 @@ The post script judges every point from its waveform, and the sweep as a whole. 
 | Steady point | nine full cycles or more. Three periods are discarded and the spread of the rest (largest less smallest, over the mean) is 5 % or less |
 | Stop | no full cycle, with node 3 resting on its rail after its start-up fall, no runt and no regenerated edge, for at least ten periods of the last steady point |
 | Slow end | full cycles that match, too few to measure, at the last point only |
-| Sweep | steady at VCTRL = 0. The PRF never rises by more than 0.5 % from one point to the next. Points are 5 mV apart or less from the last one at ten times the lowest PRF down to the end, and no point above the end is steady |
+| Sweep | steady at VCTRL = 0. The PRF never rises by more than 0.5 % from one point to the next. Points are 5 mV apart or less from the last one at ten times the lowest PRF down to the end, and no point above the end is steady. A VCTRL that was run twice (equal to 1 µV) gives the same kind of point both times (steady, slow or stopped), and two steady runs lie within 0.5 % of each other in PRF. The later run is kept |
 
 The matching skips the first full cycle, because node 4 starts from 0 V and dips through VM3 for a moment when node 3 first falls. The return of node 4 is counted since the cycle before rather than around the cycle itself, because at high PRF node 4 passes VM3 early in the period.
 
