@@ -81,17 +81,19 @@ The capacitor's current flows through the resistor, so the RC node sits 30 mV be
 
 ### The clamp bench
 
-benches/clamp.sp holds two copies of the cell. One is powered from the corner's supply, and the other is hit by the pulse with its VDD starting at 0 V. The pulse is a current into VDD that rises linearly for 2 ns, as in the human-body model, and then decays with 150 ns.
+benches/clamp.sp holds two copies of the cell. One is powered from the corner's supply, and the other is hit by the pulse with its VDD starting at 0 V. The pulse is a current into VDD that rises linearly for 2 ns, as in the human-body model, and then decays with 150 ns. After the pulse runs the pulse is switched off, and the powered copy is run twice more, once with a larger supply step and once powering up from 0 V.
 
 | Figure | Condition | What is printed |
 |---|---|---|
 | peak_v | 1.33 A pulse into the unpowered clamp | highest VDD in 2 µs, in V |
 | leak_na | DC, supply at the corner's voltage | current drawn from the supply, in nA |
 | bounce_ma | the supply steps up by 100 mV in 1 ns at 10 ns and stays there | highest current drawn from the supply in 2 µs, in mA |
+| step_ma | the supply steps up by `step` (0.3 V) in 1 ns at 10 ns and stays there | highest current drawn from the supply in 1 µs, in mA |
+| ramp_ma | the supply rises from 0 V to the corner's voltage in `ramp` (10 µs) | highest current drawn from the supply until 1 µs after the ramp, in mA |
 
-bounce_ma is outside the specification. It includes the current that charges the cell's capacitance during the edge (about 55 µA on the schematic), so it is an upper bound on the clamp's own current. A triggered clamp would draw hundreds of mA.
+bounce_ma, step_ma and ramp_ma are outside the specification. Each includes the current that charges the cell's capacitance (about 0.26 mA during the 0.3 V edge), so it is an upper bound on the clamp's own current. `step` and `ramp` are parameters of the deck, so `--at` can set them. The step run takes steps of at most 5 ns, because a clamp that turns on draws its largest current tens of nanoseconds after the edge, not during it. The ramp run takes 200 steps over the ramp. Both runs add about 2 s to a corner, and `signoff sim signoff/uwb_emitter.toml clamp --corner slow_hot` took 35 s with them and 34 s without, both run with `taskset -c 6,7` on one machine.
 
-The pulse is run twice with fixed steps. A run of 50 ns at 10 ps catches the peak at the end of the rise, where 0.1 ns steps read 14 mV low (the sizing deck gives 2.023 V at 0.1 ns, 2.036 V at 10 ps and 2.037 V at 5 ps). A run of 2 µs at 0.5 ns catches a clamp that lets go while current still flows, because the supply then climbs until the inverter turns the clamp back on. The bench prints the larger figure of the two runs. `signoff sim signoff/uwb_emitter.toml clamp --corner slow_hot` took 26 s on the extracted cell, extraction included.
+The pulse is run twice with fixed steps. A run of 50 ns at 10 ps catches the peak at the end of the rise, where 0.1 ns steps read 14 mV low (the sizing deck gives 2.023 V at 0.1 ns, 2.036 V at 10 ps and 2.037 V at 5 ps). A run of 2 µs at 0.5 ns catches a clamp that lets go while current still flows, because the supply then climbs until the inverter turns the clamp back on. The bench prints the larger figure of the two runs. Before the step and ramp runs were added, `signoff sim signoff/uwb_emitter.toml clamp --corner slow_hot` took 26 s on the extracted cell, extraction included.
 
 ### Figures at each corner
 
@@ -103,19 +105,74 @@ and the extracted ones (parasitics "rc") from
 
     signoff run signoff/uwb_emitter.toml
 
-both run on 2026-12-23 in a clone of the project holding the 80-finger cell and its reference netlist.
+both run on 2026-12-23 in a clone of the project holding the 80-finger cell and its reference netlist. The step_ma and ramp_ma columns come from
 
-| Corner | leak_na, schematic (nA) | leak_na, extracted (nA) | peak_v, schematic (V) | peak_v, extracted (V) | bounce_ma, extracted (mA) |
-|---|---|---|---|---|---|
-| tt | 86.1 | 85.7 | 2.036 | 2.188 | 0.088 |
-| slow_hot | 535 | 535 | 2.632 | 2.796 | 0.089 |
-| slow_cold | 2.8 | 2.7 | 2.190 | 2.345 | 0.089 |
-| fast_cold | 43.9 | 43.2 | 1.714 | 1.859 | 0.088 |
-| fast_hot | 17292 | 17298 | 2.011 | 2.163 | 0.127 |
-| slow_n_fast_p | 29.9 | 29.7 | 2.198 | 2.354 | 0.089 |
-| fast_n_slow_p | 196 | 196 | 1.928 | 2.077 | 0.088 |
+    taskset -c 6,7 signoff sim signoff/uwb_emitter.toml clamp -j 2
+
+run on 2026-12-23 on the extracted cell with the step of 0.3 V and the ramp of 10 µs. That run gave the same extracted leak_na, peak_v and bounce_ma as the table.
+
+| Corner | leak_na, schematic (nA) | leak_na, extracted (nA) | peak_v, schematic (V) | peak_v, extracted (V) | bounce_ma, extracted (mA) | step_ma, extracted (mA) | ramp_ma, extracted (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 86.1 | 85.7 | 2.036 | 2.188 | 0.088 | 0.265 | 0.0051 |
+| slow_hot | 535 | 535 | 2.632 | 2.796 | 0.089 | 0.268 | 0.034 |
+| slow_cold | 2.8 | 2.7 | 2.190 | 2.345 | 0.089 | 0.265 | 0.0005 |
+| fast_cold | 43.9 | 43.2 | 1.714 | 1.859 | 0.088 | 0.265 | 0.0024 |
+| fast_hot | 17292 | 17298 | 2.011 | 2.163 | 0.127 | 1.54 | 2.69 |
+| slow_n_fast_p | 29.9 | 29.7 | 2.198 | 2.354 | 0.089 | 0.267 | 0.0047 |
+| fast_n_slow_p | 196 | 196 | 1.928 | 2.077 | 0.088 | 0.263 | 0.0065 |
 
 Both rows are met on the extracted cell. The peak binds at slow_hot with 0.20 V to spare, and the leakage at tt with 14 nA. The extracted peak is about 0.15 V above the schematic at every corner, which is the drop of 1.33 A in the extracted wiring of VDD and VSS. The fast and hot leakage of 17 µA for each clamp enters the energy row (DR-9).
+
+Only fast_hot draws more than the charging current on the 0.3 V step. The 10 µs ramp draws 2.69 mA there and at most 0.034 mA at the other corners.
+
+### Supply steps and power-up
+
+The clamp cannot tell a fast supply edge from an ESD event, so a large enough step on a powered supply turns it on. Its current rises smoothly with the step, and we count the clamp as triggered above 10 mA. The figures below come from the extracted cell with
+
+    taskset -c 6,7 signoff sim signoff/uwb_emitter.toml clamp --corner fast_hot,tt --at step=0.35,0.4,0.45,0.5,0.6 -j 2
+    taskset -c 6,7 signoff sim signoff/uwb_emitter.toml clamp --corner fast_hot --at step=0.32,0.33,0.34 -j 2
+    taskset -c 6,7 signoff sim signoff/uwb_emitter.toml clamp --corner tt --at step=0.62,0.64,0.66,0.68,0.7,0.8 -j 2
+    taskset -c 6,7 signoff sim signoff/uwb_emitter.toml clamp --corner tt --at step=0.61
+
+and the 0.3 V points from the seven-corner run above.
+
+| Step in 1 ns (V) | step_ma at fast_hot (mA) | step_ma at tt (mA) |
+|---|---|---|
+| 0.30 | 1.54 | 0.265 |
+| 0.32 | 3.70 | |
+| 0.33 | 5.94 | |
+| 0.34 | 9.45 | |
+| 0.35 | 14.7 | 0.313 |
+| 0.40 | 90.9 | 0.373 |
+| 0.45 | 270 | 0.463 |
+| 0.50 | 497 | 0.599 |
+| 0.60 | 880 | 4.93 |
+| 0.61 | | 10.9 |
+| 0.62 | | 21.0 |
+| 0.64 | | 59.6 |
+| 0.66 | | 124 |
+| 0.68 | | 208 |
+| 0.70 | | 302 |
+| 0.80 | | 806 |
+
+A supply step of 0.35 V in 1 ns triggers the clamp at fast_hot, and one of 0.61 V at tt. A powered supply must therefore not step by more than 0.3 V in 1 ns. Note that the 0.3 V case in CI already draws 1.5 mA at fast_hot, so there is little margin.
+
+A power-up ramp is a step spread in time. The ramp figures at fast_hot come from
+
+    taskset -c 6,7 signoff sim signoff/uwb_emitter.toml clamp --corner fast_hot --at ramp=1u,3u,10u,30u,100u -j 2
+    taskset -c 6,7 signoff sim signoff/uwb_emitter.toml clamp --corner fast_hot --at ramp=5u,7u -j 2
+
+| Ramp from 0 V to 1.2 V (µs) | ramp_ma at fast_hot (mA) |
+|---|---|
+| 1 | 477 |
+| 3 | 402 |
+| 5 | 36.2 |
+| 7 | 9.54 |
+| 10 | 2.69 |
+| 30 | 0.198 |
+| 100 | 0.067 |
+
+The datasheet must ask for a supply that rises from 0 V to its level in 10 µs or longer, which keeps the clamp at 2.7 mA or less at fast_hot and below 0.04 mA at the other corners. Note that the margin is small, because a 7 µs ramp already draws 9.5 mA and a 5 µs ramp 36 mA. The 10 µs ramp is the one that the bench runs in CI.
 
 ### Corner crossings
 
