@@ -65,7 +65,8 @@ part stands in signoff/pending.
        2.5 % or less.
      - inverter 3 in inv_ring_low and vcro (4.0 and 16.0 µm²) and M0 (6.4 µm²).
        prf_spread of 1.71 % from 40 fixed-seed samples on the extracted vcro, and 1.45 %
-       in a draw with seed 7 (benches/prf_mc_draw.py)
+       in a draw with seed 7 (``signoff sim signoff/uwb_emitter.toml prf_mc --corner tt
+       --samples 40 --seed 7``)
    * - DR-5
      - high
      - With SEL = 0 the first plan put VCTRL on TEST, where 1 MΩ against 10 kΩ moves PRF

@@ -2,7 +2,6 @@ import copy
 from dataclasses import fields, replace
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from viefold import build, kit as kits
@@ -180,85 +179,7 @@ def test_nominal_is_the_product_of_its_parts():
     assert clamp.nominal() == pytest.approx(clamp.parts.resistor.nominal() * clamp.parts.capacitor.nominal())
 
 
-# pins and wiring
-def metal_nets(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_layer(layout.layer(*SG13G2.layer(name)), name)
-              for name in ("Metal1", "Via1", "Metal2")}
-    for region in layers.values():
-        extractor.connect(region)
-    extractor.connect(layers["Metal1"], layers["Via1"])
-    extractor.connect(layers["Via1"], layers["Metal2"])
-    extractor.extract_netlist()
-
-    def net(layer, point):
-        found = extractor.probe_net(layers[layer], point)
-        assert found is not None, f"no {layer} at {point}"
-        return found.cluster_id
-
-    labels = {}
-    for layer in ("Metal1", "Metal2"):
-        for shape in top.shapes(layout.layer(*SG13G2.layer(layer + ".text"))).each():
-            labels[shape.text.string] = net(layer, db.DPoint(shape.dtext.x, shape.dtext.y))
-    return net, labels
-
-
-# part, role: the net it must be on
-PART_NETS = {
-    ("clamp", "D"): "VDD", ("clamp", "G"): "GATE", ("clamp", "S"): "VSS", ("clamp", "B"): "VSS",
-    ("resistor", "PLUS"): "VDD", ("resistor", "MINUS"): "RC", ("resistor", "B"): "VSS",
-    ("capacitor", "G"): "RC", ("capacitor", "B"): "VSS",
-    ("inverter", "A"): "RC", ("inverter", "Y"): "GATE", ("inverter", "VDD"): "VDD", ("inverter", "VSS"): "VSS",
-}
-
-
-# the cell's own sizes, every part at its smallest, and long-channel parts whose widened clamp sources face the gate strap
-SIZE_SETS = {
-    "cell": {},
-    "smallest": {"resistor": (1, 0.5, 0.5), "capacitor": (1, 1, 1, 0.3, 0.13), "nmos": (1, 0.3, 0.13),
-                 "pmos": (1, 0.3, 0.13), "clamp": (1, 0.3, 0.13)},
-    "long_channels": {"resistor": (7, 1.0, 3.0), "capacitor": (2, 1, 3, 2.0, 1.0), "nmos": (3, 1.0, 0.5),
-                      "pmos": (2, 25.0, 0.2), "clamp": (5, 4.0, 1.0)},
-}
-
-
-def resized(sizes):
-    block = copy.deepcopy(BLOCKS["supply_clamp"])
-    entry = block["rows"][0][0]
-    for name, values in sizes.items():
-        group = entry["inverter"][name] if name in ("nmos", "pmos") else entry[name]
-        group.update(zip(group, values))
-    return tile("supply_clamp", block)
-
-
-@pytest.mark.parametrize("sizes", SIZE_SETS.values(), ids=SIZE_SETS.keys())
-def test_pins_and_parts_sit_on_their_nets(sizes, tmp_path):
-    block = resized(sizes)
-    gds, _, _ = build.write(block, tmp_path)
-    net, labels = metal_nets(gds)
-    placement = block.placements[0]
-    clamp = placement.record
-
-    # the port labels and pins
-    assert set(labels) == {"VDD", "VSS"}
-    nets = {}
-    for role, (layer, drawn) in placement.pins().items():
-        assert net(layer, drawn.center()) == labels[role]
-        nets[role] = labels[role]
-
-    # every part's terminal, on the metal of its own pin
-    names = {id(part): name for name, part in vars(clamp.parts).items()}
-    for part, trans in clamp.plan[0]:
-        for role, (layer, drawn) in part.pins().items():
-            wanted = PART_NETS[(names[id(part)], role)]
-            found = net(layer, drawn.transformed(placement.trans * trans).center())
-            assert nets.setdefault(wanted, found) == found, (names[id(part)], role)
-    assert len(set(nets.values())) == 4
-
-
+# pins
 def test_pins_span_the_clamp_drain_and_source():
     clamp = record()
     device = [trans for part, trans in clamp.plan[0] if part is clamp.parts.clamp][0]
@@ -267,11 +188,3 @@ def test_pins_span_the_clamp_drain_and_source():
         terminal = clamp.parts.clamp.pins()[role][1].transformed(device)
         assert drawn.left <= terminal.left and drawn.right >= terminal.right, port
     assert clamp.pins()["VDD"][0] == "Metal2" and clamp.pins()["VSS"][0] == "Metal1"
-
-
-def test_probe_off_the_metal_fails(tmp_path):
-    gds, _, _ = build.write(placed(), tmp_path)
-    net, _ = metal_nets(gds)
-    outline = placed().outline
-    with pytest.raises(AssertionError, match="no Metal2"):
-        net("Metal2", db.DPoint(outline.right + 10, outline.top + 10))

@@ -137,9 +137,9 @@ The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same s
 | Run | Samples | PRF (MHz) | sigma / mean |
 |---|---|---|---|
 | `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` (the row's fixed seeds) | 40 | 95.60 to 102.83 | 1.73 % |
-| `python3 benches/prf_mc_draw.py --seed 7` | 40 | not kept | 1.51 % |
+| `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 --seed 7` | 40 | 97.02 to 102.55 | 1.51 % |
 
-The second draw is a score and gates nothing. Both runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the same two runs gave 1.71 % and 1.45 %.
+The second run is a fresh draw, which is a score and gates nothing. Another seed in `--seed N` gives another draw. Both runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the same two runs gave 1.71 % and 1.45 %.
 
 The VCTRL decap matters here. Without it, node 3 kicks M0's gate through the 10 kΩ, the 100 MHz setting moved to 0.343 V, and the PRF then fell 3.5 % for each mV. The same 40 samples then gave 5.39 %, a miss of the row. With one mimcap_3x3 the slope was 1.4 %/mV and the spread 1.40 %. These three runs were made with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` on earlier versions of the deck.
 
