@@ -145,11 +145,11 @@ The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same s
 
 | Run | Decap on VCTRL | Samples | PRF (MHz) | sigma / mean |
 |---|---|---|---|---|
-| `taskset -c 4,5 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 -j 2` (the row's fixed seeds) | in `vcro`, 1.311 pF | 40 | 96.48 to 103.33 | 1.49 % |
-| `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` (the row's fixed seeds) | four mimcap_3x3 in the bench | 40 | 95.60 to 102.83 | 1.73 % |
-| `python3 benches/prf_mc_draw.py --seed 7` | four mimcap_3x3 in the bench | 40 | not kept | 1.51 % |
+| `taskset -c 4,5 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 -j 2` (the row's fixed seeds, 5 ps cap) | in `vcro`, 1.311 pF | 40 | 96.48 to 103.33 | 1.49 % |
+| `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` (the row's fixed seeds, 5 ps cap) | four mimcap_3x3 in the bench | 40 | 95.60 to 102.83 | 1.73 % |
+| `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 --seed 7` (5 ps cap) | four mimcap_3x3 in the bench | 40 | 97.02 to 102.55 | 1.51 % |
 
-The draw with seed 7 is a score and gates nothing, and it was not run again with the decap in the cell. All three runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the last two gave 1.71 % and 1.45 %. On the same seeds the spread fell from 1.73 % to 1.49 %, well inside the row's 5 %. The cause was not looked into, and the row's 40 samples scatter by about 11 % of the sigma between independent draws.
+A fresh draw is `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 --seed N` with another N. It is a score and gates nothing. All three runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the last two gave 1.71 % and 1.45 %. On the same seeds the spread fell from 1.73 % to 1.49 % once the decap moved into the cell. The cause was not looked into, and the row's 40 samples scatter by about 11 % of the sigma between independent draws.
 
 The VCTRL decap matters here. Without it, node 3 kicks M0's gate through the 10 kΩ, the 100 MHz setting moved to 0.343 V, and the PRF then fell 3.5 % for each mV. The same 40 samples then gave 5.39 %, a miss of the row. With one mimcap_3x3 the slope was 1.4 %/mV and the spread 1.40 %. These three runs were made with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` on earlier versions of the deck, with the decap in the bench.
 
@@ -276,7 +276,7 @@ The post script judges every point from its waveform, and the sweep as a whole. 
 | Steady point | nine full cycles or more. Three periods are discarded and the spread of the rest (largest less smallest, over the mean) is 5 % or less |
 | Stop | no full cycle, with node 3 resting on its rail after its start-up fall, no runt and no regenerated edge, for at least ten periods of the last steady point |
 | Slow end | full cycles that match, too few to measure, at the last point only |
-| Sweep | steady at VCTRL = 0. The PRF never rises by more than 0.5 % from one point to the next. Points are 5 mV apart or less from the last one at ten times the lowest PRF down to the end, and no point above the end is steady |
+| Sweep | steady at VCTRL = 0. The PRF never rises by more than 0.5 % from one point to the next. Points are 5 mV apart or less from the last one at ten times the lowest PRF down to the end, and no point above the end is steady. A VCTRL that was run twice (equal to 1 µV) gives the same kind of point both times (steady, slow or stopped), and two steady runs lie within 0.5 % of each other in PRF. The later run is kept |
 
 The matching skips the first full cycle, because node 4 starts from 0 V and dips through VM3 for a moment when node 3 first falls. The return of node 4 is counted since the cycle before rather than around the cycle itself, because at high PRF node 4 passes VM3 early in the period.
 
