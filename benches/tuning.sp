@@ -30,6 +30,10 @@ Xtest n3 n3_test vccb 0 inv_x1
 .param tmax = 20p
 .csparam tmax = {tmax}
 
+* lowest PRF swept (Hz); a lower floor reaches the stop outside CI
+.param floor_hz = 10e6
+.csparam floor_hz = {floor_hz}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,9 +45,9 @@ set numdgt=8
 * the rest of the corner. viefold/tuning.py holds the same floor.
 * phase 0 takes coarse steps, 1 fine steps, 2 fine steps back towards 0 V, and 3 ends the sweep
 setplot const
-let floor_prf = 10e6
+let floor_prf = $&floor_hz
 let cap = 14 / floor_prf
-let switch = 10 * floor_prf
+let switch = 100e6
 let coarse = 0.02
 let fine = 0.005
 let vdd = 0

@@ -78,13 +78,13 @@ while phase < 2
     let last = vecmax(stamp)
     let first = vecmin(stamp + (1 - up))
     let now = time[n-1]
-    if rises >= 2
+    if rises > 1.5
       let estimate = (last - first) / (rises - 1)
     end
-    if (rises >= 4 & now >= last + estimate / 2) | now >= window * 0.999
+    if (rises > 3.5 & now >= last + estimate / 2) | now >= window * 0.999
       let busy = 0
     else
-      if rises >= 2
+      if rises > 1.5
         let mark = last + (4.5 - rises) * estimate
       else
         let mark = now + 2 * guess
@@ -111,9 +111,9 @@ while phase < 2
   destroy all
   let index = index + 1
 
-  if rises > 0
+  if rises > 0.5
     let last_run = vc
-    if rises >= 2
+    if rises > 1.5
       let guess = estimate
     end
     if phase = 0

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from viefold import tuning
+
+CASES = Path(__file__).resolve().parent / "cases/tuning"
 
 WINDOW = tuning.STOP_WINDOW
 
@@ -23,7 +27,7 @@ def sweep(top=0.48, gap=0.005, window=WINDOW):
 
 def test_stop_and_the_point_below():
     figures, ordered = tuning.stop_sweep(sweep())
-    assert figures == {"stop_v": pytest.approx(0.485), "below_stop_v": pytest.approx(0.48)}
+    assert figures == {"stop_v": pytest.approx(0.485), "below_stop_v": pytest.approx(0.48), "partial_points": 0}
     assert [point.vctrl for point in ordered] == sorted(point.vctrl for point in ordered)
 
 
@@ -75,3 +79,30 @@ def test_two_runs_at_one_vctrl_fail():
 def test_stop_folder_without_files_fails(tmp_path, capsys):
     assert tuning.main([str(tmp_path), "--stop"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def partial(vctrl):
+    return tuning.Point(vctrl, "partial", window=WINDOW, source="runt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_partial_points_count_as_running_and_as_misses(order):
+    points = sweep()[:-4] + [partial(0.48), partial(0.46), quiet(0.5), quiet(0.485)]
+    figures, _ = tuning.stop_sweep(points[::order])
+    assert figures["partial_points"] == 2
+    assert figures["lowest_partial_v"] == pytest.approx(0.46)
+    assert figures["below_stop_v"] == pytest.approx(0.48)
+
+
+def test_runt_wave_is_a_partial_point():
+    wave = tuning.read_wave(CASES / "runt.txt")
+    point = tuning.stop_point(wave, 0.73, 1.2, 1.2, "runt.txt")
+    assert point.kind == "partial"
+    assert "runt.txt" in point.source
+
+
+def test_garbled_wave_still_fails(tmp_path):
+    (tmp_path / "tuning_balance.txt").write_text((CASES / "sweep_stop/tuning_balance.txt").read_text())
+    (tmp_path / "tuning_0.txt").write_text((CASES / "garbled.txt").read_text())
+    with pytest.raises(tuning.TuningError, match="garbled"):
+        tuning.read_points(tmp_path, tuning.stop_point)

@@ -355,7 +355,9 @@ def sweep(points):
 
 
 def stop_sweep(points):
-    """The stop bench: every point below the stop runs with full cycles, every point from it on is quiet."""
+    """The stop bench: the first quiet point after running ones, every point from it on quiet.
+
+    A point whose node 3 ran without full swings (kind "partial") counts as running, and as a miss."""
     by_control = {}
     for point in points:
         key = round(point.vctrl, 6)
@@ -381,16 +383,29 @@ def stop_sweep(points):
     if stop.window < STOP_WINDOW * (1 - 1e-3):
         raise TuningError(f"the stop at {stop.vctrl:.4f} V was held for {stop.window * 1e9:.1f} ns, "
                           f"less than {STOP_WINDOW * 1e9:.0f} ns")
-    return {"stop_v": stop.vctrl, "below_stop_v": below.vctrl}, ordered
+    partial = [point for point in ordered if point.kind == "partial"]
+    figures = {"stop_v": stop.vctrl, "below_stop_v": below.vctrl, "partial_points": len(partial)}
+    if partial:
+        figures["lowest_partial_v"] = partial[0].vctrl
+    return figures, ordered
 
 
-def read_points(folder):
+def stop_point(wave, vm3, vcca, vccb, source):
+    """One stop-bench point: a node 3 that fails the full-swing checks is kept as a partial point."""
+    try:
+        return analyse(wave, vm3, vcca, vccb, source)
+    except TuningError as error:
+        return Point(float(wave["v(vctrl_dac)"][0]), "partial", window=float(wave["time"][-1]),
+                     source=f"{source}: {error}")
+
+
+def read_points(folder, judge=analyse):
     folder = Path(folder)
     vm3, vcca, vccb = read_balance(folder / "tuning_balance.txt")
     files = sorted(folder.glob("tuning_[0-9]*.txt"), key=lambda path: int(path.stem.split("_")[1]))
     if not files:
         raise TuningError(f"{folder}: no waveform files")
-    return [analyse(read_wave(path), vm3, vcca, vccb, path.name) for path in files]
+    return [judge(read_wave(path), vm3, vcca, vccb, path.name) for path in files]
 
 
 def run(folder):
@@ -435,8 +450,11 @@ def main(argv=None):
         return 1
     try:
         if arguments.stop:
-            figures, ordered = stop_sweep(read_points(arguments.folder))
+            figures, ordered = stop_sweep(read_points(arguments.folder, stop_point))
             report_points(ordered, sys.stdout)
+            for point in ordered:
+                if point.kind == "partial":
+                    print(f"no full swing: {point.source}")
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
             return 0
