@@ -8,9 +8,12 @@ faults they could show, and the plan was fixed afterwards. Figures for DR-1 to
 DR-10 come from their simulations with assumed sizes unless marked computed.
 SR-1 to SR-3 come from a second review, and their figures are all computed
 because nothing has been simulated for them yet. DR-11 to DR-14 come from a
-review of the changes that SR-1 to SR-3 brought, on stand-in circuits, and
+review of the changes that SR-1 to SR-3 brought, on stand-in circuits,
 DR-15 and DR-16 from a review of a proposed oscillator change (M0's well on
-node 4), which the plan then turned down.
+node 4), which the plan then turned down, and DR-17 and DR-18 from the
+reviews of the landed oscillator and of CI's cost. LO-1 to LO-6 are the
+project's own labels for five more findings of the review of the landed
+oscillator and one that its stop bench turned up.
 
 So far the library, its first cells and the oscillator exist. The inverter
 cells, the MOS and MIM capacitor arrays (with two C1 candidates), the rppd
@@ -64,7 +67,9 @@ part stands in signoff/pending.
      - M0 and both devices of inverter 3 get at least 4 µm² each, for a design value of
        2.5 % or less.
      - inverter 3 in inv_ring_low and vcro (4.0 and 16.0 µm²) and M0 (6.4 µm²).
-       prf_spread of 1.71 % from 40 fixed-seed samples on the extracted vcro, and 1.45 %
+       prf_spread of 1.49 % from 40 fixed-seed samples on the extracted vcro with its
+       own decap, and 1.59 % in a draw with seed 7. Before the decap moved into the cell,
+       1.71 % and 1.45 %
        in a draw with seed 7 (``signoff sim signoff/uwb_emitter.toml prf_mc --corner tt
        --samples 40 --seed 7``)
    * - DR-5
@@ -197,8 +202,75 @@ part stands in signoff/pending.
        for.
      - As DR-15, and the tuning bench holds a case at the stop voltage and just below it
        that fails on any node-3 activity that is not a full cycle.
-     - the stop-voltage case of the tuning bench, exercised by its tests only, since every
-       corner's sweep ends at the 10 MHz floor first (pending)
+     - the stop bench on the extracted vcro at tt, slow_cold and fast_hot, with the rows
+       tuning_stop (met, 0.505, 0.315 and 0.795 V) and tuning_stop_swing (missed, see
+       LO-6)
+
+   * - DR-17
+     - high
+     - CI took 27 minutes on two cores with the oscillator alone, 21 of them in the tuning
+       bench at a 5 ps cap, and the planned pulse rows would take it past 60 minutes.
+     - The tuning and mismatch benches run at a 20 ps cap, compared once against 5 ps at
+       seven corners. The deck keeps its save list after each ``delete all``.
+     - the 5 ps against 20 ps table in the vcro note (same verdicts at every point, PRF
+       within 0.30 %, 0.36 of the time). The CI run on two cores in the CI note
+   * - DR-18
+     - high
+     - prf_spread read 1.73 % with four mimcap_3x3 on VCTRL that only the benches added, and
+       5.39 % without them, because M0's overlap drags VCTRL through the 10 kΩ.
+     - The VCTRL decap is drawn inside vcro as cap_cmim (one 17.3 × 50.3 µm plate,
+       1.311 pF), and the benches add none.
+     - vcro through DRC, LVS, extraction and LEF with the plate, ref/vcro.spice holding it.
+       prf_spread of 1.49 % and the tuning rows on that cell in ``signoff run``
+   * - LO-1
+     - medium
+     - At ss −40 °C and 1.08 V the extracted ring gives 157 MHz at VCTRL = 0 against
+       prf_high's 200 MHz. The pending row named inverter 2's PMOS as the lever, which
+       moves it by under 1 % on schematic.
+     - none kept. Ten sizings were run on the extracted vcro. Those that pass 200 MHz
+       (214.3 MHz at best) shrink inverter 3's gate and break node 3's full swing at the
+       low end at 1.2 V at every corner.
+     - the attempts table in the vcro note. The crossing stays in signoff/pending with its
+       best figure
+   * - LO-2
+     - medium
+     - The tuning bench's stop case was never reached, since every sweep ends at the
+       10 MHz floor with node 3 still at full swing.
+     - A stop bench steps VCTRL up to the first point with no pulse for 2 µs and judges
+       every point below it as the tuning bench does.
+     - tuning_stop and tuning_stop_swing at tt, slow_cold and fast_hot in ``signoff run``.
+       The tt sweep on to the stop outside CI (lowest steady PRF 3.39 MHz)
+   * - LO-3
+     - low
+     - Two runs at one VCTRL, which the deck's phases can make, were resolved by keeping the
+       later one without comparing them.
+     - The post script fails when they differ in kind or by more than 0.5 % in PRF.
+     - tests/test_tuning.py, with each case in both orders
+   * - LO-4
+     - medium
+     - The clamp bench stepped the supply by only 100 mV, while a schematic clamp drew
+       629 mA for 0.5 V in 1 ns at fast_hot and 486 mA during a 1 µs power-up.
+     - The clamp bench adds a 0.3 V step and a 10 µs power-up ramp. The ESD note states
+       the step that triggers the clamp and the slowest ramp that the datasheet asks for.
+     - step_ma and ramp_ma at seven corners. Trigger at 0.35 V (fast_hot) and 0.61 V (tt),
+       power-up of 10 µs or longer (2.69 mA at fast_hot), in the ESD note
+   * - LO-5
+     - low
+     - A project script ran ``signoff sim`` for a fresh mismatch draw and read the figure
+       back, and a test traced the clamp's metal to its nets, which LVS judges.
+     - Both are removed. A fresh draw is ``signoff sim ... prf_mc --seed N``.
+     - the mismatch section of the vcro note
+   * - LO-6
+     - high
+     - Below the tuning bench's floor the ring loses full swing before it stops. At tt it
+       is steady down to 3.39 MHz at 0.440 V, then runs at 12.4 MHz with node 3 peaking at
+       0.89 V, then gives two regenerated edges a cycle, before it stops at 0.505 V. The
+       buffer would emit double pulses there. slow_cold and fast_hot show partial points
+       too.
+     - none yet. The datasheet must keep VCTRL out of that band, and a fix (hysteresis in
+       inverter 3, or a faster node-3 rise) changes the architecture and needs its review.
+     - tuning_stop_swing, missed at tt, slow_cold and fast_hot and listed in
+       signoff/pending
 
 Later changes to the architecture go through the same review, and their
 failing cases are added to this table.

@@ -14,4 +14,19 @@ CI must end within 60 minutes on two cores (DR-6). The run below was made on a f
 | 2026-12-23 | 30 cells (vcro added), the prf_mc bench with 40 mismatch samples, commit 4a47ae0 | 2 | 7 min 1 s |
 | 2026-12-23 | 30 cells, the prf_mc bench and the tuning bench at seven corners with inverter 2 widened, commit 69d5d93 | 2 | 28 min 19 s |
 
-The tuning bench added about 21 minutes to the run before it. The whole emitter will add the pulse, test-path and spectrum benches, and the plan's estimate of about 40 minutes on two cores for all of them is now tight. Each issue that adds a bench renews this table.
+## Step and solver
+
+The tuning and mismatch benches now run at a 20 ps cap instead of 5 ps, which the vcro note compares at all seven corners. On two cores the tuning bench took 10 min 5 s at 20 ps against 28 min 17 s at 5 ps for the same seven corners (`signoff sim signoff/uwb_emitter.toml tuning -j 2`, with `--at tmax=5p` for the second, run side by side on 2026-12-23). The stop bench adds 6 min 1 s on two cores for its three corners.
+
+ngspice 45 here has KLU (`.options klu`). It was timed against the default solver on one core each, with every figure the same to the printed digits:
+
+| Bench and corner | Default (s) | KLU (s) | KLU / default |
+|---|---|---|---|
+| tuning, tt (extracted vcro) | 116.8 | 118.5 | 1.01 |
+| clamp before its step and ramp runs, slow_hot (supply_clamp with wire resistance) | 43.0 | 30.8 | 0.72 |
+| clamp with its step and ramp runs, fast_hot | 40.9 | 39.3 | 0.96 |
+| clamp with its step and ramp runs, slow_hot | 59.0 | 110.8 | 1.88 |
+
+The times include extraction. KLU gave no steady gain, and on the clamp bench as it stands it was slower at slow_hot, so no bench uses it. It should be timed again on the whole emitter, which has far more extracted devices.
+
+The tuning bench added about 21 minutes to the run before this change. The whole emitter will add the pulse, test-path and spectrum benches, and the plan's estimate of about 40 minutes on two cores for all of them is now tight. Each issue that adds a bench renews this table.

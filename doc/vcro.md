@@ -28,7 +28,7 @@ The deck's conditions are these:
 | Control | VCTRL from an ideal source, as with its decap in the emitter (the 10 kΩ of the test conditions is left out) |
 | Load on node 3 | two inverters of 1 / 0.13 µm NMOS and 2 / 0.13 µm PMOS on their own supply, standing for the regenerating inverter and the test buffer input |
 | Start | DC operating point with `.ic v(n4)=0`, no `uic` |
-| Time step | 5 ps maximum |
+| Time step | 20 ps maximum (the deck's `tmax`), which gave the verdicts of 5 ps at all seven corners (see Time step below) |
 | Settling | three periods after the first rising edge of node 3 are discarded, and the figures are taken over the next five or more. A run that holds fewer is lengthened and repeated |
 | PRF | rising crossings of node 3 at VCCA / 2 over whole periods |
 | Full swing | node 3 above 90 % and below 10 % of VCCA in every measured period, exactly one rising crossing of node 4's mid level per period, and a period spread of 5 % or less. Only a run that meets all three counts |
@@ -141,15 +141,19 @@ The plate is as wide as the ring's row because a square one leaves 12.7 µm of t
 
 The `prf_mc` bench (benches/prf_mc.sp) runs the extracted `vcro` with the same supplies, decoupling and node-3 load as the tuning bench, VCTRL at 0.295 V through 10 kΩ into the cell's own decap, and the ring kicked with `.ic v(xvcro.n4)=0`. It discards three periods and prints `prf_mhz` over the next eight. A sample whose node 3 does not swing past 10 % and 90 % of VCCA prints nothing, which voids the run and fails the row.
 
-0.295 V is the tt 100 MHz setting on the extracted cell. The tuning bench gave 0.2948 V for it (`vctrl_100mhz_v` at tt, in the run tabled below, with the decap still in the bench). With the decap inside `vcro` and the bench's four mimcap_3x3 on VCTRL removed, `taskset -c 4,5 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3 -j 2` gave 105.86, 99.41 and 93.02 MHz. With the bench's decap the same points had given 106.13, 99.66 and 93.27 MHz, so the setting stays at 0.295 V and the slope at 1.3 % for each mV.
+0.295 V is the tt 100 MHz setting on the extracted cell. The tuning bench gives 0.2945 V for it (`vctrl_100mhz_v` at tt, in the run tabled below), and 0.2948 V with the decap still in the bench. With the decap inside `vcro` and the bench's four mimcap_3x3 on VCTRL removed, `taskset -c 4,5 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0 --at vctrl=0.29,0.295,0.3 -j 2` gave 105.86, 99.41 and 93.02 MHz. With the bench's decap the same points had given 106.13, 99.66 and 93.27 MHz, so the setting stays at 0.295 V and the slope at 1.3 % for each mV.
 
 | Run | Decap on VCTRL | Samples | PRF (MHz) | sigma / mean |
 |---|---|---|---|---|
+| `taskset -c 6,7 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 -j 2` (the row's fixed seeds, 20 ps cap) | in `vcro`, 1.311 pF | 40 | 96.36 to 103.20 | 1.49 % |
+| `taskset -c 2,3 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 --seed 7 -j 2` (20 ps cap) | in `vcro`, 1.311 pF | 40 | 95.19 to 102.16 | 1.59 % |
 | `taskset -c 4,5 signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 -j 2` (the row's fixed seeds, 5 ps cap) | in `vcro`, 1.311 pF | 40 | 96.48 to 103.33 | 1.49 % |
 | `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` (the row's fixed seeds, 5 ps cap) | four mimcap_3x3 in the bench | 40 | 95.60 to 102.83 | 1.73 % |
 | `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 --seed 7` (5 ps cap) | four mimcap_3x3 in the bench | 40 | 97.02 to 102.55 | 1.51 % |
 
-A fresh draw is `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 --seed N` with another N. It is a score and gates nothing. All three runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the last two gave 1.71 % and 1.45 %. On the same seeds the spread fell from 1.73 % to 1.49 % once the decap moved into the cell. The cause was not looked into, and the row's 40 samples scatter by about 11 % of the sigma between independent draws.
+A fresh draw is `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40 --seed N` with another N. It is a score and gates nothing. The first two rows are the bench as it stands, and each took about 80 s on two cores. The 20 ps cap and the 5 ps cap both gave 1.49 % on the row's seeds. All five runs were made on 2026-12-23 on the extracted cell with the widened inverter 2. Before the widening, at 0.294 V, the last two runs with the bench's decap gave 1.71 % and 1.45 %. On the same seeds the spread fell from 1.73 % to 1.49 % once the decap moved into the cell. The cause was not looked into, and the row's 40 samples scatter by about 11 % of the sigma between independent draws.
+
+The bench also prints `ring_energy_pj`, the charge drawn from the VCCA probe over the eight measured periods times the supply, per period. Without mismatch (`signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 0`) it reads 0.3097 pJ at 99.27 MHz, and over the row's 40 samples 0.302 to 0.314 pJ. The review of the buffer plan had 0.308 pJ per cycle at the same setting from its own run of eight whole periods, and the same bench read 0.3076 pJ with the decap still in the bench, so the figure agrees with that second simulation to 0.6 %.
 
 The VCTRL decap matters here. Without it, node 3 kicks M0's gate through the 10 kΩ, the 100 MHz setting moved to 0.343 V, and the PRF then fell 3.5 % for each mV. The same 40 samples then gave 5.39 %, a miss of the row. With one mimcap_3x3 the slope was 1.4 %/mV and the spread 1.40 %. These three runs were made with `signoff sim signoff/uwb_emitter.toml prf_mc --corner tt --samples 40` on earlier versions of the deck, with the decap in the bench.
 
@@ -247,7 +251,7 @@ The `tuning` bench holds the extracted `vcro` with the load it sees in the emitt
 | Item | Condition |
 |---|---|
 | Supplies | VCCA and VCCB from the corner's supply through 1 nH and 0.1 Ω, with three mimcap_3x3 on VCCA and one on VCCB after the needle |
-| Control | VCTRL from an ideal source through 10 kΩ into `vcro`, which holds its own decap. The results below were made with four mimcap_3x3 after the resistor in the bench instead |
+| Control | VCTRL from an ideal source through 10 kΩ into `vcro`, which holds its own decap |
 | Load on node 3 | two inv_x1 on VCCB, for the buffer's regenerating inverter (its output is the regenerated node, `n3_regen`) and the test buffer's input |
 | Start | `.ic v(xvcro.n4)=0`, no `uic`, at every point |
 | Time step | 5 ps maximum |
@@ -292,42 +296,121 @@ The post script prints these figures:
 
 A target outside the steady points gets a line saying that it was not reached, and no figure. The deck also prints `vm3_v`.
 
+### Time step
+
+The first runs of the bench used a 5 ps cap, and the step sat at that cap the whole time. ngspice also kept every vector, because `delete all`, which the deck issues before each resume, drops the save list as well as the stop points, so the deck now issues `save` again after each `delete all`. The cap is the deck's `tmax` parameter. The two caps were run side by side on the extracted `vcro` with its own VCTRL decap, on 2026-12-23:
+
+    taskset -c 0,1 signoff sim signoff/uwb_emitter.toml tuning -j 2
+    taskset -c 4,5 signoff sim signoff/uwb_emitter.toml tuning -j 2 --at tmax=5p --out build/signoff/t5
+
+| Corner | PRF at 0 V, 5 ps (MHz) | PRF at 0 V, 20 ps (MHz) | Change | Lowest PRF, 5 ps (MHz at V) | Lowest PRF, 20 ps (MHz at V) | Change | VCTRL for 100 MHz, 20 ps less 5 ps (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 331.36 | 331.48 | +0.04 % | 9.501 at 0.405 | 9.500 at 0.405 | −0.02 % | −0.10 |
+| slow_hot | 249.09 | 248.99 | −0.04 % | 9.744 at 0.495 | 9.743 at 0.495 | −0.01 % | −0.09 |
+| slow_cold | 266.79 | 266.40 | −0.15 % | 9.629 at 0.240 | 9.626 at 0.240 | −0.03 % | −0.14 |
+| fast_cold | 449.51 | 450.26 | +0.17 % | 8.786 at 0.395 | 8.785 at 0.395 | −0.02 % | −0.08 |
+| fast_hot | 346.28 | 346.66 | +0.11 % | 9.036 at 0.665 | 9.035 at 0.665 | −0.01 % | −0.17 |
+| slow_n_fast_p | 348.27 | 348.59 | +0.09 % | 8.898 at 0.460 | 8.897 at 0.460 | −0.01 % | −0.10 |
+| fast_n_slow_p | 309.85 | 309.84 | −0.00 % | 9.338 at 0.355 | 9.336 at 0.355 | −0.02 % | −0.12 |
+
+Every corner gave the same verdicts. Both rows are met in both runs, and every point of each sweep ran at the same VCTRL and came out as the same kind of point. The figures in the table agree within 0.17 % and every steady point within 0.30 % (slow_cold), inside the 0.5 % that we asked for, so the bench runs at 20 ps. The 5 ps run took 28 min 17 s on two cores and the 20 ps run 10 min 5 s, a ratio of 0.36. The mismatch bench uses the same cap. At tt with no mismatch it gave 99.27 MHz at 0.295 V against 99.41 MHz at 5 ps. An uncapped step is not used, because in the review of the landed oscillator it counted six returns of node 4 for four regenerated edges at slow_cold and 0.230 V.
+
 ### Results on the extracted cell
 
-The figures below come from `taskset -c 2-5 signoff sim signoff/uwb_emitter.toml tuning -j 4`, run on 2026-12-23 on the extracted `vcro` with inverter 2's NMOS at 1.0 µm. It took about 9 minutes on four cores. Both rows are met at every corner, with prf_high binding at slow_hot (250.5 MHz against 200) and prf_low at slow_hot too (9.79 MHz against 10).
+The figures below come from the 20 ps run above. Both rows are met at every corner, with prf_high binding at slow_hot (248.99 MHz against 200) and prf_low at slow_hot too (9.74 MHz against 10).
 
 | Corner | VM3 (V) | PRF at VCTRL = 0 (MHz) | Lowest PRF (MHz), at VCTRL (V) | VCTRL for 200 MHz (V) | VCTRL for 100 MHz (V) | VCTRL for 10 MHz (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.7345 | 333.0 | 9.54 at 0.405 | 0.2134 | 0.2948 | 0.4033 |
-| slow_hot | 0.7670 | 250.5 | 9.79 at 0.495 | 0.1879 | 0.3411 | 0.4940 |
-| slow_cold | 0.6821 | 268.0 | 9.66 at 0.240 | 0.0744 | 0.1501 | 0.2390 |
-| fast_cold | 0.7321 | 451.7 | 8.81 at 0.395 | 0.2578 | 0.3103 | 0.3915 |
-| fast_hot | 0.8248 | 348.1 | 9.08 at 0.665 | 0.4240 | 0.5211 | 0.6605 |
-| slow_n_fast_p | 0.7593 | 350.1 | 8.93 at 0.460 | 0.2676 | 0.3476 | 0.4560 |
-| fast_n_slow_p | 0.7108 | 311.3 | 9.37 at 0.355 | 0.1619 | 0.2442 | 0.3527 |
+| tt | 0.7345 | 331.5 | 9.50 at 0.405 | 0.2124 | 0.2945 | 0.4032 |
+| slow_hot | 0.7670 | 249.0 | 9.74 at 0.495 | 0.1853 | 0.3405 | 0.4938 |
+| slow_cold | 0.6821 | 266.4 | 9.63 at 0.240 | 0.0734 | 0.1499 | 0.2389 |
+| fast_cold | 0.7321 | 450.3 | 8.78 at 0.395 | 0.2574 | 0.3101 | 0.3914 |
+| fast_hot | 0.8248 | 346.7 | 9.04 at 0.665 | 0.4230 | 0.5206 | 0.6602 |
+| slow_n_fast_p | 0.7593 | 348.6 | 8.90 at 0.460 | 0.2666 | 0.3472 | 0.4559 |
+| fast_n_slow_p | 0.7108 | 309.8 | 9.34 at 0.355 | 0.1611 | 0.2439 | 0.3526 |
 
-The first run, with inverter 2 as drawn for the lean candidate (0.5 µm NMOS), came from `taskset -c 0,1 signoff sim signoff/uwb_emitter.toml tuning -j 2` and took 19 min 12 s on two cores. It gave 308.5 MHz at tt and 230.4 MHz at slow_hot at VCTRL = 0, and the same lowest points within 0.2 MHz, but it was void at fast_hot, where node 3 only fell to 0.123 V at VCTRL = 0, 3 mV above the 10 % bound, which makes every cycle a runt. Read point by point, that ring was steady from 319.5 MHz at 0.02 V down to 9.12 MHz at 0.665 V, so only the swing at the top of the range was missing.
+The decap inside the cell moved these figures by less than 1 % from the earlier run with four mimcap_3x3 in the bench (`taskset -c 2-5 signoff sim signoff/uwb_emitter.toml tuning -j 4` at a 5 ps cap, which gave 333.0 MHz at tt and 250.5 MHz at slow_hot at VCTRL = 0, and 9.54 and 9.79 MHz at the low end). The run before that, with inverter 2's NMOS at 0.5 µm, was void at fast_hot, where node 3 only fell to 0.123 V at VCTRL = 0, 3 mV above the 10 % bound. The widened NMOS mends that.
 
-In both runs every sweep ended below the 10 MHz floor with node 3 still at full swing, so no stop voltage was held at any corner.
+Node 4 falls below VM3 by only 1.5 to 4.0 mV per cycle at the lowest point of each corner (1.5 mV at fast_cold, 0.395 V), measured from the waveforms of the 0.5 µm run. The return of node 4 is counted against the operating point's VM3, so an error of that size in VM3 would fail a good ring.
 
-Node 4 falls below VM3 by only 1.5 to 4.0 mV per cycle at the lowest point of each corner (1.5 mV at fast_cold, 0.395 V), measured from the waveforms of the first run. The return of node 4 is counted against the operating point's VM3, so an error of that size in VM3 would fail a good ring.
+### Below the floor at tt
+
+Outside CI the sweep was run on to the stop once at tt, with the floor lowered to 0.3 MHz:
+
+    taskset -c 0 signoff sim signoff/uwb_emitter.toml tuning --corner tt --at floor_hz=0.3e6 --out build/signoff/ext
+
+It took 5 min 29 s on one core. The ring is steady with full swings in 5 mV steps from 9.50 MHz at 0.405 V down to 3.39 MHz at 0.440 V, which is the lowest steady PRF at tt. At 0.445 V it changes mode. It runs at 12.4 MHz, faster than at 0.440 V, with node 3 peaking at only 0.893 V and node 4 at 0.755 V, 20 mV above VM3, so the post script fails the point as a runt and ends the run. At 0.450 V each full cycle carries two regenerated edges, which the buffer would turn into two pulses. The stop bench below finds the stop itself at 0.505 V.
 
 ### Crossings outside CI
 
-The bench was run once at four crossings of the specification's ranges, which signoff/crossings.toml defines as corners of its own: slow and cold at 1.08 V with worst-case passives (slow_cold_low), fast and hot at 1.08 V with best-case passives (fast_hot_low), and slow and cold or fast and hot at 1.2 V with the opposite passives (slow_cold_bcs, fast_hot_wcs). The first two lines come from `signoff sim signoff/uwb_emitter.toml tuning --corner slow_cold,fast_hot --at vdd=1.08`, the same corners, and the last two from `signoff sim signoff/crossings.toml tuning --corner slow_cold_bcs,fast_hot_wcs`, all on 2026-12-23 on the extracted cell with the widened inverter 2.
+The bench was run once at four crossings of the specification's ranges, which signoff/crossings.toml defines as corners of its own: slow and cold at 1.08 V with worst-case passives (slow_cold_low), fast and hot at 1.08 V with best-case passives (fast_hot_low), and slow and cold or fast and hot at 1.2 V with the opposite passives (slow_cold_bcs, fast_hot_wcs). The figures come from
+
+    taskset -c 1 signoff sim signoff/uwb_emitter.toml tuning --corner slow_cold,fast_hot --at vdd=1.08 --out build/signoff/x108
+    taskset -c 1 signoff sim signoff/crossings.toml tuning --corner slow_cold_bcs,fast_hot_wcs --out build/signoff/xbcs
+
+run on 2026-12-23 on the extracted `vcro` with its own decap, at the 20 ps cap.
 
 | Crossing | PRF at VCTRL = 0 (MHz) | Lowest PRF (MHz), at VCTRL (V) | VCTRL for 200, 100 and 10 MHz (V) |
 |---|---|---|---|
-| slow_cold_low | void (about 143) | void (last point 0.155 V) | void |
-| fast_hot_low | 300.6 | 9.31 at 0.575 | 0.3153, 0.4277, 0.5716 |
-| slow_cold_bcs | 269.5 | 9.67 at 0.240 | 0.0756, 0.1505, 0.2391 |
-| fast_hot_wcs | 347.8 | 9.07 at 0.665 | 0.4231, 0.5208, 0.6604 |
+| slow_cold_low | 156.95 | 9.39 at 0.155 | not reached, 0.0532, 0.1532 |
+| fast_hot_low | 299.2 | 9.26 at 0.575 | 0.3141, 0.4272, 0.5713 |
+| slow_cold_bcs | 268.2 | 9.64 at 0.240 | 0.0749, 0.1504, 0.2390 |
+| fast_hot_wcs | 346.3 | 9.03 at 0.665 | 0.4219, 0.5202, 0.6602 |
 
-Slow and cold at 1.08 V breaks the ring twice. Nine regenerated edges took 63 ns at VCTRL = 0, about 143 MHz, well short of prf_high's 200 MHz. At 0.155 V node 3 peaks at 0.966 V, below 90 % of the lower supply, so the post script fails the point as a runt and voids the run. That case is not mended and stands in signoff/pending with these figures. The first lever is inverter 2's PMOS, whose drop while it feeds M0 sets node 3's peak. The run with the lean inverter 2 gave the same picture (150.6 MHz, and a peak of 0.969 V at 0.155 V) and also a void fast_hot_wcs, which the widened NMOS mends.
+Slow and cold at 1.08 V misses prf_high's 200 MHz by a wide margin. With four mimcap_3x3 in the bench instead of the cell's decap, the same crossing also gave a runt at 0.155 V (node 3 peaking at 0.966 V, below 90 % of the lower supply). With the decap in the cell it swings fully down to 9.39 MHz, so only the PRF at VCTRL = 0 is left open.
+
+### The low-supply crossing: three attempts
+
+The review of the landed oscillator found, on schematic rings, that inverter 2's PMOS hardly moves this crossing and that a smaller inverter 3 PMOS and a wider M0 do. Each attempt below was drawn in a clone of the project (cells.py, ref/vcro.spice and ref/inv_ring_low.spice changed together, all 30 cells matching their references) and run on the extracted `vcro` with
+
+    taskset -c N signoff sim signoff/uwb_emitter.toml tuning --corner slow_cold --at vdd=1.08
+
+and, where the crossing looked worth it, at 1.2 V with `--corner tt,slow_cold` or at all seven corners. These runs were made on 2026-12-23 with the 20 ps cap and four mimcap_3x3 on VCTRL in the bench, before the decap moved into the cell. The drawn sizes gave 157.4 MHz in the same setting. Sizes are fingers × W / L in µm.
+
+| Attempt | Change from the drawn ring | VM3 at 1.08 V (V) | PRF at 0 V, 1.08 V (MHz) | First runt at 1.08 V | At 1.2 V |
+|---|---|---|---|---|---|
+| 1 | inverter 3 PMOS 2 × 4 / 0.5 (same W/L, 4 µm²) | 0.5825 | 188.0 | 0.130 V | not run |
+| 2 | as 1, M0 2 × 12 / 0.4 | 0.5825 | 191.6 | 0.130 V | not run |
+| 3a | as 2, inverter 2 PMOS 2 × 2 / 0.13 | 0.5825 | 196.7 | 0.135 V | not run |
+| 3b | as 2, inverter 1 NMOS 1 × 1 / 0.13 | 0.5827 | 199.5 | 0.135 V | not run |
+| 3c | as 2, inverter 3 PMOS 3 × 4 / 0.5 | 0.5967 | 205.2 | 0.145 V | runts at all seven corners |
+| 3d | as 2, inverter 3 PMOS 4 × 4 / 0.5 | 0.6062 | 214.3 | 0.155 V | runts at all seven corners |
+| 4a | drawn ring, inverter 3 PMOS 6 × 4 / 1 | 0.6061 | 158.9 | none, 9.65 MHz at 0.165 V | tt and slow_cold met (311.9 and 259.4 MHz) |
+| 4b | as 4a, M0 2 × 12 / 0.4 | 0.6061 | 165.3 | 0.170 V | runt at slow_cold, 0.260 V |
+| 4c | drawn ring, inverter 3 PMOS 4 × 4 / 0.75 | 0.5990 | 181.7 | 0.155 V | runt at slow_cold, 0.245 V |
+| 4d | drawn ring, inverter 3 NMOS 1 × 0.8 / 5 | 0.6068 | 151.1 | none, 9.83 MHz at 0.170 V | tt and slow_cold met (289.5 and 243.9 MHz) |
+
+The PRF at VCTRL = 0 follows node 4's capacitance, which is mostly inverter 3's gate. A smaller gate (attempts 1 to 3) raises the PRF, and a higher VM3 on top of it (3c, 3d) passes 200 MHz, while a higher VM3 with the full gate (4a, 4d) gains nothing. But the large gate is also what keeps node 3 at full swing at the low end. When node 3 starts to rise, M0 recharges node 4 from it, and the loop turns node 3 round about 1.9 ns later (slow_cold, 1.08 V). With a small gate node 4 crosses VM3 again before node 3 has risen, and node 3 peaks below 90 % of the supply at the low end. Attempt 3d lost full swing below 28.9 MHz at 1.08 V, and attempts 3c, 3d, 4b and 4c lost it near the low end at 1.2 V as well. No attempt holds every locked row and reaches 200 MHz, so the drawn sizes stay, with the most margin on the locked rows, and the crossing stays in signoff/pending with its best figure (157.0 MHz on the drawn ring with its own decap, 214.3 MHz for attempt 3d, which breaks the low end). prf_spread, VM3 at seven corners and the ring's energy were not measured again for the attempts, since none was kept. A fix needs node 3 to finish its rise before node 4 can turn the loop round, for example hysteresis in inverter 3, and that changes the architecture.
+
+### Stop bench
+
+The `tuning_stop` bench (benches/tuning_stop.sp, judged by `viefold.tuning --stop`) finds where the ring stops. It runs `vcro` with the tuning bench's supplies and load at tt, slow_cold and fast_hot. VCTRL rises from 0 V in steps of 20 mV, and each point is kicked from `.ic v(xvcro.n4)=0` and runs until half a period after its fourth regenerated edge, or for 2 µs. The first point that gives no regenerated edge in 2 µs ends the coarse steps, and the deck goes on in 5 mV steps from the last point that ran. Every point is judged as in the tuning bench. A point whose node 3 runs without full swings, gives runts or has regenerated edges that do not match node 4 is a partial point. The post script fails when no quiet point is found, when the ring runs again above its stop, when the stop lies more than 5 mV above the last point that ran, or when the quiet point was held for less than 2 µs.
+
+| Figure | Row | Meaning |
+|---|---|---|
+| stop_v | tuning_stop, at most 1.0 V | the first VCTRL with no pulse for 2 µs after the kick |
+| below_stop_v | | the last VCTRL that ran, 5 mV below |
+| partial_points | tuning_stop_swing, at most 0 | points below the stop without full swings |
+| lowest_partial_v | | the lowest of them |
+
+2 µs is 20 periods of prf_low's 10 MHz, so "stopped" means a PRF below 0.5 MHz. The 1.0 V limit keeps the stop 0.2 V inside the 1.2 V domain from which VCTRL is driven. Both rows are the project's own (Design review of the emitter plan, DR-16).
+
+The run below is `taskset -c 2,3 signoff sim signoff/uwb_emitter.toml tuning_stop --corner tt,slow_cold,fast_hot -j 2`, on 2026-12-23 on the extracted `vcro` with its own decap. It took 6 min 1 s on two cores.
+
+| Corner | Hand model's stall (V) | stop_v (V) | Partial points | Lowest partial point (V) |
+|---|---|---|---|---|
+| tt | 0.3609 | 0.505 | 2 | 0.480 |
+| slow_cold | 0.2060 | 0.315 | 5 | 0.260 |
+| fast_hot | 0.6053 | 0.795 | 2 | 0.740 |
+
+tuning_stop is met with 0.2 V to spare at fast_hot. tuning_stop_swing is missed at all three corners and stands in signoff/pending. At tt the partial points are regular, one regenerated edge a cycle at about 3.4 MHz, with node 3 peaking at 0.93 V. Together with the finer sweep under "Below the floor at tt" this shows the ring losing full swing in the last decade before it stops, and briefly running in a faster mode with two regenerated edges a cycle, which the buffer would turn into double pulses. This is the chatter that DR-16 feared, found here with M0's well on VCCA, in a range that the 10 MHz floor of the tuning bench never reaches. The 20 mV coarse steps can step over such a band, so the count of partial points is a lower bound.
+
+The hand model's stall comes from `taskset -c 0 signoff sim signoff/uwb_emitter.toml m0_dc --corner tt,slow_cold,fast_hot` on the same cell. The ring does not stop 20 mV above it. At that VCTRL it is steady at about 18 MHz at tt (0.380 V gave 18.8 MHz), 16 MHz at slow_cold (16.3 MHz at 0.225 V) and 20 MHz at fast_hot (20.5 MHz at 0.625 V), read off the tuning sweeps above, because M0 keeps conducting below threshold, and the stop lies 109 to 190 mV above the model's stall. So the bench finds the stop by its own steps and does not start from the model.
 
 ### Limits of the bench
 
-- The sweep stops below 10 MHz, so the stop voltage and any chatter band beyond it are not held where the ring runs on below 10 MHz, which is every corner so far. The stop case and the chatter check are exercised only by the tests.
+- The tuning sweep stops below 10 MHz, so it never sees the partial swings below about 3.4 MHz at tt. The stop bench covers that range at three corners only, and in 20 mV steps until its first quiet point.
 - VM3 is the operating point's balance of node 4, not inverter 3's own transfer curve, and node 4 passes it by only a few millivolts at the low end.
-- The deck and the post script each hold the 10 MHz floor, and they must agree.
-- A corner writes about 150 MB of waveforms into its run folder.
+- The deck and the post script each hold the 10 MHz floor, and they must agree. The deck's `floor_hz` is lowered only for runs outside CI, where the sweep ends at a stop or a failed point first.
+- A corner writes 31 to 55 MB of waveforms into its run folder (about 150 MB before the save list was kept).
+- A repeated VCTRL is judged by its two runs agreeing. A coarse point that reads slow only because its window was short would fail the sweep when the fine step runs it again as steady. No run so far has shown this.
