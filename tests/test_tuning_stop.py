@@ -71,9 +71,17 @@ def test_no_point_at_zero_fails():
         tuning.stop_sweep(sweep()[1:])
 
 
-def test_two_runs_at_one_vctrl_fail():
-    with pytest.raises(tuning.TuningError, match="two runs at 0.4850 V"):
-        tuning.stop_sweep(sweep() + [quiet(0.485)])
+def test_quiet_twice_at_one_vctrl_passes():
+    figures, _ = tuning.stop_sweep(sweep() + [quiet(0.485)])
+    assert figures["stop_v"] == pytest.approx(0.485)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quiet_and_running_at_one_vctrl_fail_in_either_order(order):
+    points = sweep()
+    points[-1:] = [quiet(0.485), running(0.485)][::order]
+    with pytest.raises(tuning.TuningError, match="disagree at VCTRL 0.485000 V"):
+        tuning.stop_sweep(points)
 
 
 def test_stop_folder_without_files_fails(tmp_path, capsys):

@@ -362,7 +362,7 @@ def stop_sweep(points):
     for point in points:
         key = round(point.vctrl, 6)
         if key in by_control:
-            raise TuningError(f"two runs at {point.vctrl:.4f} V ({by_control[key].source}, {point.source})")
+            compare_repeat(by_control[key], point)
         by_control[key] = point
     ordered = [by_control[key] for key in sorted(by_control)]
     if not ordered or abs(ordered[0].vctrl) > 1e-9:

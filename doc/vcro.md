@@ -384,7 +384,7 @@ The PRF at VCTRL = 0 follows node 4's capacitance, which is mostly inverter 3's 
 
 ### Stop bench
 
-The `tuning_stop` bench (benches/tuning_stop.sp, judged by `viefold.tuning --stop`) finds where the ring stops. It runs `vcro` with the tuning bench's supplies and load at tt, slow_cold and fast_hot. VCTRL rises from 0 V in steps of 20 mV, and each point is kicked from `.ic v(xvcro.n4)=0` and runs until half a period after its fourth regenerated edge, or for 2 µs. The first point that gives no regenerated edge in 2 µs ends the coarse steps, and the deck goes on in 5 mV steps from the last point that ran. Every point is judged as in the tuning bench. A point whose node 3 runs without full swings, gives runts or has regenerated edges that do not match node 4 is a partial point. The post script fails when no quiet point is found, when the ring runs again above its stop, when the stop lies more than 5 mV above the last point that ran, or when the quiet point was held for less than 2 µs.
+The `tuning_stop` bench (benches/tuning_stop.sp, judged by `viefold.tuning --stop`) finds where the ring stops. It runs `vcro` with the tuning bench's supplies and load at tt, slow_cold and fast_hot. VCTRL rises from 0 V in steps of 20 mV, and each point is kicked from `.ic v(xvcro.n4)=0` and runs until half a period after its fourth regenerated edge, or for 2 µs. The first point that gives no regenerated edge in 2 µs ends the coarse steps, and the deck goes on in 5 mV steps from the last point that ran. Every point is judged as in the tuning bench. A point whose node 3 runs without full swings, gives runts or has regenerated edges that do not match node 4 is a partial point. The post script fails when no quiet point is found, when the ring runs again above its stop, when the stop lies more than 5 mV above the last point that ran, when the quiet point was held for less than 2 µs, or when two runs at one VCTRL disagree, as in the tuning bench.
 
 | Figure | Row | Meaning |
 |---|---|---|
