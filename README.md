@@ -2,7 +2,7 @@
 
 Viefold is a Python layout-primitive library and array compiler for the IHP SG13G2 kit. A block is written as a placement description in Python: rows of primitives, each with its fingers, W, L, orientation and nets. Every primitive is one record that draws its own layout with klayout.db and writes its own netlist lines, so a 48-finger buffer has a netlist that matches its geometry.
 
-Its first design is an impulse-radio UWB emitter after "A 65 nm CMOS Ultra-Low-Power Impulse Radio-Ultra-Wideband Emitter for Short-Range Indoor Localization" (Jazairli and Flandre, 2015). A current-starved ring oscillator sets the pulse repetition frequency, a fast-fall buffer fires the pulse, and an analog output pad with ESD diodes drives a 50 Ω load. Today the library draws multi-finger MOS devices and inverters, MOS and MIM capacitor arrays, rppd resistors, transmission-gate pairs, antenna-diode arrays and guard rings, and those cells pass DRC, LVS, extraction and LEF. The rest of the emitter is listed as open in `signoff/pending`.
+Its first design is an impulse-radio UWB emitter after "A 65 nm CMOS Ultra-Low-Power Impulse Radio-Ultra-Wideband Emitter for Short-Range Indoor Localization" (Jazairli and Flandre, 2015). A current-starved ring oscillator sets the pulse repetition frequency, a fast-fall buffer fires the pulse, and an analog output pad with ESD diodes drives a 50 Ω load. Today the library draws multi-finger MOS devices and inverters, MOS and MIM capacitor arrays, rppd resistors, transmission-gate pairs, antenna-diode arrays and guard rings, and those cells pass DRC, LVS, extraction and LEF. The ring oscillator (`vcro`, with its own VCTRL decap) and the RC-triggered supply clamp are laid out and measured on their extracted netlists. The rest of the emitter, and every row not met yet, is listed as open in `signoff/pending`.
 
 ## Set-up and use
 
