@@ -13,6 +13,7 @@ CI must end within 60 minutes on two cores (DR-6). The run below was made on a f
 | 2026-12-23 | 29 cells (supply_clamp added, with wire resistance), the clamp bench at seven corners, commit e7edbaa | 2 | 2 min 52 s |
 | 2026-12-23 | 30 cells (vcro added), the prf_mc bench with 40 mismatch samples, commit 4a47ae0 | 2 | 7 min 1 s |
 | 2026-12-23 | 30 cells, the prf_mc bench and the tuning bench at seven corners with inverter 2 widened, commit 69d5d93 | 2 | 28 min 19 s |
+| 2026-12-23 | 30 cells (vcro with its VCTRL decap), the tuning and prf_mc benches at a 20 ps cap, the stop bench at three corners, the clamp's step and ramp runs, commit 8e8f193 | 2 | 18 min 39 s |
 
 ## Step and solver
 
@@ -29,4 +30,4 @@ ngspice 45 here has KLU (`.options klu`). It was timed against the default solve
 
 The times include extraction. KLU gave no steady gain, and on the clamp bench as it stands it was slower at slow_hot, so no bench uses it. It should be timed again on the whole emitter, which has far more extracted devices.
 
-The tuning bench added about 21 minutes to the run before this change. The whole emitter will add the pulse, test-path and spectrum benches, and the plan's estimate of about 40 minutes on two cores for all of them is now tight. Each issue that adds a bench renews this table.
+The tuning bench added about 21 minutes to the run before this change. In the run of 8e8f193 the sign-off's spec group took 1,060 s of the 18 min 39 s. The whole emitter will add the pulse, test-path and spectrum benches, which leaves them about 31 minutes on two cores inside the 50 that we plan for. Each issue that adds a bench renews this table.
