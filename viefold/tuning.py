@@ -293,8 +293,8 @@ def compare_repeat(first, second):
     raise TuningError(f"{runs[0]} and {runs[1]} disagree at VCTRL {first.vctrl:.6f} V")
 
 
-def sweep(points):
-    """Checks of the whole sweep; returns the figures and the end of the sweep."""
+def in_order(points):
+    """One point for each VCTRL, rising from 0 V; two runs at one VCTRL must agree."""
     by_control = {}
     for point in points:
         key = round(point.vctrl, 6)
@@ -305,6 +305,12 @@ def sweep(points):
     ordered = [by_control[key] for key in sorted(by_control)]
     if not ordered or abs(ordered[0].vctrl) > 1e-9:
         raise TuningError("no point at VCTRL 0 V")
+    return ordered
+
+
+def sweep(points):
+    """Checks of the whole sweep; returns the figures and the end of the sweep."""
+    ordered = in_order(points)
     if not ordered[0].steady:
         raise TuningError(f"the ring is {ordered[0].kind} at VCTRL 0 V")
 
@@ -358,15 +364,7 @@ def stop_sweep(points):
     """The stop bench: the first quiet point after running ones, every point from it on quiet.
 
     A point whose node 3 ran without full swings (kind "partial") counts as running, and as a miss."""
-    by_control = {}
-    for point in points:
-        key = round(point.vctrl, 6)
-        if key in by_control:
-            compare_repeat(by_control[key], point)
-        by_control[key] = point
-    ordered = [by_control[key] for key in sorted(by_control)]
-    if not ordered or abs(ordered[0].vctrl) > 1e-9:
-        raise TuningError("no point at VCTRL 0 V")
+    ordered = in_order(points)
     quiet = [number for number, point in enumerate(ordered) if point.kind == "stopped"]
     if not quiet:
         raise TuningError(f"the ring still runs at {ordered[-1].vctrl:.4f} V, the last point")
