@@ -1,0 +1,32 @@
+"""SPICE numbers, read as ngspice reads them, and refused where a reading would be a guess.
+
+A number, then at most one scale factor, then at most one unit: 1.5k, 2um, 10kohm, 1mil.
+ngspice ignores any letters after a number; this reader takes only the units below, so that
+'2uu', '1x' and '1u2' are refused instead of read as 2e-6, 1 and 1e-6.
+"""
+
+import math
+import re
+
+# scale factors, as in the ngspice manual's section on values; meg and mil before m
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+# units a netlist or bench print may carry after the scale
+UNITS = ("ohm", "hz", "v", "a", "s", "f", "h", "m")
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(ohm|hz|[vasfhm])?\Z",
+                    re.IGNORECASE)
+
+
+def value(text):
+    """The number that TEXT stands for; ValueError when it is not one SPICE reads the same way."""
+    if not isinstance(text, str):
+        raise ValueError(f"{text!r} is not a SPICE number")
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    number, scale, _ = match.groups()
+    result = float(number) * SCALES[scale.lower()] if scale else float(number)
+    if not math.isfinite(result):
+        raise ValueError(f"{text!r} is not a finite number")
+    return result
