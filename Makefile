@@ -26,10 +26,11 @@ views: setup
 check-netlists: views
 	$(PYTHON) -m viefold.netcompare --config $(CONFIG) --netlists build/netlist --references ref
 
-# fails on any failed ring, and when build/gds holds no GDS
+# fails on any failed ring, on a block whose closed rings are not as many as its records draw,
+# and when build/gds holds no GDS
 check-rings: views
 	@set -- build/gds/*.gds; [ -f "$$1" ] || { echo "check-rings: no GDS in build/gds" >&2; exit 1; }; \
-	$(PYTHON) -m viefold.ringcheck --require-zero "$$@"
+	$(PYTHON) -m viefold.ringcheck --require-zero --description $(DESIGN) "$$@"
 
 signoff: views
 	signoff run $(CONFIG)

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import subprocess
 import sys
 from functools import cache
@@ -7,9 +8,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from viefold import kit as kits, ringcheck
+from viefold import build, kit as kits, ringcheck
+from viefold.primitives import DiodeArray, GuardRing
+from viefold.primitives.common import PlacedCell
+from viefold.tiler import tile
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ringcheck"
+RINGS = CASES / "rings.py"
+DESIGN = ROOT / "designs" / "uwb_emitter" / "cells.py"
 KIT = kits.load("ihp-sg13g2")
 CUT = KIT.rule("Cnt.a")
 GRID = KIT.grid
@@ -102,9 +109,9 @@ def layout_with(*drawings, name="top"):
     return layout
 
 
-def write(folder, name, *drawings):
+def write(folder, name, *drawings, top="top"):
     path = folder / f"{name}.gds"
-    layout_with(*drawings).write(str(path))
+    layout_with(*drawings, name=top).write(str(path))
     return path
 
 
@@ -124,6 +131,27 @@ def judge(tmp_path, capsys, *drawings):
     code, lines, err = run([write(tmp_path, "case", *drawings)], capsys)
     assert code == 0, err
     return figure(lines), lines
+
+
+def figures(lines):
+    return {found[1]: int(found[2]) for found in map(re.compile(r"(\w+) = (-?\d+)\Z").match, lines) if found}
+
+
+def count(tmp_path, capsys, block, *drawings, options=()):
+    """Check a GDS whose top cell is BLOCK against the rings that block's records hold."""
+    path = write(tmp_path, block, *drawings, top=block)
+    code, lines, err = run([path], capsys, "--description", str(RINGS), "--cell", block, *options)
+    assert code == 0, err
+    return figures(lines), lines
+
+
+def body_tap(cell):
+    paint(cell, "Activ", db.Region(box(0.0, 0.0, 2.0, 0.3).to_itype(KIT.dbu)))
+    paint(cell, "pSD", db.Region(box(-0.03, -0.03, 2.03, 0.33).to_itype(KIT.dbu)))
+
+
+def second(cell, **options):
+    ring(cell, left=10.0, right=16.0, **options)
 
 
 # closed rings
@@ -423,6 +451,238 @@ def test_command_line(tmp_path):
     assert done.stdout.splitlines()[-1] == "open_count = 1"
 
 
+# ntap rings, mixed rings and loops that are not rectangles
+def test_ntap_ring_partly_outside_nwell_fails(tmp_path, capsys):
+    def short(cell):
+        ring(cell, kind="ntap", implant=False)
+        paint(cell, "NWell", db.Region(box(-1.0, -1.0, 4.0, 5.0).to_itype(KIT.dbu)))
+
+    count_open, lines = judge(tmp_path, capsys, short)
+    assert count_open == 1
+    assert lines[0].endswith("ntap ring (0.000, 0.000) to (6.000, 4.000) um: the ring reaches out of NWell")
+
+
+def test_psd_over_part_of_ntap_ring_fails(tmp_path, capsys):
+    def implant(cell):
+        ring(cell, kind="ntap")
+        paint(cell, "pSD", db.Region(box(2.0, -1.0, 3.0, 1.0).to_itype(KIT.dbu)))
+
+    count_open, lines = judge(tmp_path, capsys, implant)
+    assert count_open == 1
+    assert lines[0].endswith("ntap ring (0.000, 0.000) to (6.000, 4.000) um: pSD over part of the ring")
+
+
+def test_ring_of_mixed_ptap_and_ntap_fails(tmp_path, capsys):
+    def halves(cell):
+        ring(cell, implant=False)
+        paint(cell, "pSD", db.Region(box(-1.0, -1.0, 3.0, 5.0).to_itype(KIT.dbu)))
+        paint(cell, "NWell", db.Region(box(3.0, -1.0, 7.0, 5.0).to_itype(KIT.dbu)))
+
+    count_open, lines = judge(tmp_path, capsys, halves)
+    assert count_open == 1
+    assert lines[0].endswith("mixed tap ring (0.000, 0.000) to (6.000, 4.000) um: part ptap and part ntap")
+
+
+def l_shaped_ring(cell):
+    dbu, enclosure = KIT.dbu, round(KIT.rule("pSD.c1") / KIT.dbu)
+    outer = db.Region([box(0.0, 0.0, 6.0, 3.0).to_itype(dbu), box(0.0, 0.0, 3.0, 6.0).to_itype(dbu)]).merged()
+    inner = outer.sized(-round(tap() / dbu))
+    paint(cell, "Activ", outer - inner)
+    paint(cell, "Metal1", outer - inner)
+    paint(cell, "pSD", outer.sized(enclosure) - inner.sized(-enclosure))
+
+
+def test_l_shaped_ring_fails(tmp_path, capsys):
+    count_open, lines = judge(tmp_path, capsys, l_shaped_ring)
+    assert count_open == 1
+    assert lines[0].endswith("ptap ring (0.000, 0.000) to (6.000, 6.000) um: not a rectangular loop of Activ")
+
+
+# the ring count
+def test_records_give_their_ring_counts():
+    blocks = build.load(RINGS)
+    assert {name: sum(placement.record.tap_rings() for placement in tile(name, block).placements)
+            for name, block in blocks.items()} == {"none": 0, "one": 1, "two": 2}
+    assert GuardRing(KIT, "ntap", 5.0, 3.0, 0.5, nets=("VCC",)).tap_rings() == 1
+    assert DiodeArray(KIT, "dantenna", 2, 1.0, 6.3, 0.5, nets=("PAD", "VSS", "VSS")).tap_rings() == 1
+    assert DiodeArray(KIT, "dpantenna", 2, 1.0, 6.3, 0.5, nets=("PAD", "VCC", "VSS")).tap_rings() == 2
+
+
+def test_placed_cell_counts_every_placement():
+    guard = GuardRing(KIT, "ptap", 5.0, 3.0, 0.5, nets=("VSS",))
+
+    class Twice(PlacedCell):
+        plan = ([(guard, db.DCplxTrans()), (guard, db.DCplxTrans(db.DVector(20.0, 0.0)))], [], {})
+
+    assert Twice().tap_rings() == 2
+
+
+@pytest.mark.parametrize("block, drawings, found", [
+    ("one", (ring,), (1, 1, 0)),
+    ("two", (ring, second), (2, 2, 0)),
+    ("none", (body_tap,), (0, 0, 0)),
+], ids=["one_of_one", "two_of_two", "none_of_none"])
+def test_count_just_met_passes(block, drawings, found, tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, block, *drawings, options=("--require-zero",))
+    assert (values["expected_count"], values["closed_count"], values["open_count"]) == found
+    assert lines[-4].endswith(f"failed 0, closed {found[1]} of {found[0]}")
+    assert lines[-3:] == [f"expected_count = {found[0]}", f"closed_count = {found[1]}", "open_count = 0"]
+
+
+def test_no_ring_when_one_is_expected_fails(tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, "one", body_tap)
+    assert values == {"expected_count": 1, "closed_count": 0, "open_count": 1}
+    assert lines[0].endswith("one.gds: block one: 0 closed rings found, the records hold 1")
+
+
+def test_empty_top_cell_when_one_is_expected_fails(tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, "one")
+    assert values["open_count"] == 1
+
+
+@pytest.mark.parametrize("drawn", ["left", "right"])
+def test_one_of_two_rings_fails(drawn, tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, "two", ring if drawn == "left" else second)
+    assert values == {"expected_count": 2, "closed_count": 1, "open_count": 1}
+    assert lines[0].endswith("block two: 1 closed ring found, the records hold 2")
+
+
+# A closed loop that the records do not hold fails too: either a record's count is wrong or taps
+# have merged into a loop, and a surplus would hide a missing ring in the same block.
+@pytest.mark.parametrize("block, drawings, expected", [("one", (ring, second), 1), ("none", (ring,), 0)],
+                         ids=["two_of_one", "one_of_none"])
+def test_more_rings_than_the_records_hold_fails(block, drawings, expected, tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, block, *drawings)
+    closed = expected + 1
+    assert values == {"expected_count": expected, "closed_count": closed, "open_count": 1}
+    assert lines[0].endswith(f"block {block}: {closed} closed ring{'s' if closed > 1 else ''} found, "
+                             f"the records hold {expected}")
+
+
+def test_open_ring_counts_once(tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, "one", lambda cell: ring(cell, cut_away=[box(2.8, -0.1, 3.2, 0.5)]))
+    assert values == {"expected_count": 1, "closed_count": 0, "open_count": 1}
+    assert "not a closed loop of Activ (open ring)" in lines[0]
+    assert lines[1].endswith("block one: 0 closed rings found, the records hold 1")
+
+
+def test_bad_closed_ring_counts_once(tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, "one", l_shaped_ring)
+    assert values == {"expected_count": 1, "closed_count": 1, "open_count": 1}
+
+
+@pytest.mark.parametrize("block, drawing", [
+    ("one", lambda cell: ring(cell, cut_away=[box(-0.1, -0.1, 0.4, 0.4), box(5.6, -0.1, 6.1, 0.4),
+                                              box(5.6, 3.6, 6.1, 4.1), box(-0.1, 3.6, 0.4, 4.1)])),
+    ("one", lambda cell: ring(cell, implant=False)),
+    ("one", lambda cell: ring(cell, kind="ntap", implant=False)),
+    ("one", lambda cell: (ring(cell, kind="ntap"), paint(cell, "pSD", db.Region(box(-1.0, -1.0, 7.0, 5.0).to_itype(KIT.dbu))))),
+    ("one", lambda cell: (ring(cell), paint(cell, "NWell", db.Region(box(-1.0, -1.0, 7.0, 5.0).to_itype(KIT.dbu))))),
+    ("one", lambda cell: (ring(cell), paint(cell, "GatPoly", db.Region(box(2.9, -0.2, 3.03, 0.5).to_itype(KIT.dbu))))),
+], ids=["cut_at_every_corner", "ptap_without_psd", "ntap_outside_nwell", "ntap_under_psd", "ptap_in_nwell",
+        "touched_by_gatpoly"])
+def test_count_finds_rings_that_read_as_no_tap(block, drawing, tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, block, drawing)
+    assert values == {"expected_count": 1, "closed_count": 0, "open_count": 1}
+
+
+@pytest.mark.parametrize("drawings, code", [((ring, second), 0), ((ring,), 1)], ids=["met", "short"])
+def test_require_zero_with_count(drawings, code, tmp_path, capsys):
+    path = write(tmp_path, "two", *drawings, top="two")
+    found, lines, err = run([path], capsys, "--description", str(RINGS), "--cell", "two", "--require-zero")
+    assert found == code
+    assert figures(lines)["open_count"] == code
+    assert ("guard rings failed" in err) == bool(code)
+
+
+def test_count_sums_over_files_by_top_cell(tmp_path, capsys):
+    one = write(tmp_path, "a", ring, second, top="one")
+    two = write(tmp_path, "b", ring, top="two")
+    none = write(tmp_path, "c", body_tap, top="none")
+    code, lines, err = run([one, two, none], capsys, "--description", str(RINGS))
+    assert code == 0, err
+    assert figures(lines) == {"expected_count": 3, "closed_count": 3, "open_count": 2}
+
+
+@pytest.mark.parametrize("block", ["dant_f2", "dpant_f2", "ring_bare", "supply_clamp", "moscap_2x2", "tgpair_f1"])
+def test_built_blocks_meet_their_count(block, tmp_path, capsys):
+    blocks = build.load(DESIGN)
+    gds, _, _ = build.write(tile(block, blocks[block]), tmp_path)
+    code, lines, err = run([gds], capsys, "--description", str(DESIGN), "--cell", block, "--require-zero")
+    assert code == 0, err
+    values = figures(lines)
+    assert values["expected_count"] == values["closed_count"] == (2 if block.startswith("dpant") else
+                                                                  1 if block in ("dant_f2", "ring_bare") else 0)
+    assert values["open_count"] == 0
+
+
+# descriptions and blocks that cannot be used
+@pytest.mark.parametrize("description, block, words", [
+    (CASES / "absent.py", "one", "absent.py: no such placement description"),
+    (CASES / "no_blocks.py", "one", "no_blocks.py: BLOCKS must be a dict of at least one block"),
+    (RINGS, "three", "rings.py: no block 'three'"),
+    (CASES / "refused.py", "wide", "refused.py: wide, row 0, entry 'ring': pitch = 0.545 um is above the kit's "
+                                   "guard-ring pitch limit of 0.54 um"),
+], ids=["missing", "no_blocks", "unknown_block", "refused_block"])
+def test_unusable_description_fails(description, block, words, tmp_path, capsys):
+    path = write(tmp_path, "case", ring, top=block)
+    code, lines, err = run([path], capsys, "--description", str(description), "--cell", block)
+    assert code == 2
+    assert words in err
+    assert lines == []
+
+
+def test_gds_of_another_block_fails(tmp_path, capsys):
+    path = write(tmp_path, "case", ring, top="one")
+    code, lines, err = run([path], capsys, "--description", str(RINGS), "--cell", "two")
+    assert code == 2
+    assert "case.gds: top cell one is not block two" in err
+    assert lines == []
+
+
+def test_top_cell_that_is_no_block_fails(tmp_path, capsys):
+    good = write(tmp_path, "good", ring, top="one")
+    other = write(tmp_path, "other", ring)
+    code, lines, err = run([good, other], capsys, "--description", str(RINGS))
+    assert code == 2
+    assert "rings.py: no block 'top'" in err
+    assert not any(line.startswith(("expected_count", "closed_count", "open_count")) for line in lines)
+
+
+def test_two_top_cells_need_a_block_name(tmp_path, capsys):
+    def two_tops(cell):
+        ring(cell)
+        ring(cell.layout().create_cell("spare"))
+
+    path = write(tmp_path, "case", two_tops, top="one")
+    code, lines, err = run([path], capsys, "--description", str(RINGS))
+    assert code == 2
+    assert re.search(r"case\.gds: 2 top cells \((one, spare|spare, one)\), so name the block with --cell", err)
+    code, lines, err = run([path], capsys, "--description", str(RINGS), "--cell", "one")
+    assert code == 2
+    assert re.search(r"top cell (one, spare|spare, one) is not block one", err)
+
+
+@pytest.mark.parametrize("copies, options, words", [
+    (1, ("--cell", "one"), "--cell needs --description"),
+    (2, ("--cell", "one", "--description", str(RINGS)), "--cell takes exactly one GDS"),
+], ids=["no_description", "two_gds"])
+def test_cell_option_misuse_fails(copies, options, words, tmp_path, capsys):
+    good = write(tmp_path, "good", ring, top="one")
+    with pytest.raises(SystemExit) as stop:
+        ringcheck.main([str(good)] * copies + list(options))
+    assert stop.value.code == 2
+    assert words in capsys.readouterr().err
+
+
+def test_command_line_with_count(tmp_path):
+    path = write(tmp_path, "case", ring, top="two")
+    done = subprocess.run([sys.executable, "-m", "viefold.ringcheck", str(path), "--description", str(RINGS),
+                           "--cell", "two"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-3:] == ["expected_count = 2", "closed_count = 1", "open_count = 1"]
+
+
 # listed misses
 @pytest.mark.xfail(strict=True, reason="a ring cut at every corner is four rectangles, which read as body taps")
 def test_ring_cut_at_every_corner_fails(tmp_path, capsys):
@@ -441,3 +701,19 @@ def test_ring_without_psd_fails(tmp_path, capsys):
 def test_dense_ring_missing_one_contact_fails(tmp_path, capsys):
     count, lines = judge(tmp_path, capsys, lambda cell: ring(cell, gap=DENSE, drop=[("top", 5)]))
     assert count == 1
+
+
+@pytest.mark.xfail(strict=True, reason="without a count, an ntap ring wholly outside NWell reads as an n+ diode, not a tap")
+def test_ntap_ring_outside_nwell_fails_without_count(tmp_path, capsys):
+    count_open, lines = judge(tmp_path, capsys, lambda cell: ring(cell, kind="ntap", implant=False))
+    assert count_open == 1
+
+
+@pytest.mark.xfail(strict=True, reason="without a count, an ntap ring wholly under pSD reads as a p+ diode, not a tap")
+def test_ntap_ring_under_psd_fails_without_count(tmp_path, capsys):
+    def implant(cell):
+        ring(cell, kind="ntap")
+        paint(cell, "pSD", db.Region(box(-1.0, -1.0, 7.0, 5.0).to_itype(KIT.dbu)))
+
+    count_open, lines = judge(tmp_path, capsys, implant)
+    assert count_open == 1

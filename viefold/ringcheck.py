@@ -6,10 +6,15 @@ rectangle is a body tap. Any other tap is a ring, and it must be one rectangular
 tap wide, with its implant and well right, Metal1 over all of it, a contact in each corner square,
 and no stretch of its centre line longer than the kit's guard-ring pitch limit between two contacts.
 
-What this cannot see: a ring cut at every corner is four rectangles, which read as body taps. A ring
-with no pSD at all reads as an n+ diode, not a tap. A ring touched by GatPoly reads as a transistor.
-With cuts at a centre pitch of (limit + cut) / 2 or less, one missing cut leaves a stretch
-inside the limit. A ring that was never drawn is not missed by anything here.
+Given the placement description, the check also counts rings. Each block's records say how many tap
+rings they draw, and every GDS must hold exactly that many closed loops. A ring the records hold that
+shows up as no tap loop at all counts as one failed ring, and so does a closed loop they do not hold.
+
+What this cannot see without the count: a ring cut at every corner is four rectangles, which read as
+body taps. A ring with no pSD at all, or an ntap ring wholly outside NWell, reads as an n+ diode, and
+a ptap ring wholly in NWell, or an ntap ring wholly under pSD, reads as a p+ diode, so neither is a
+tap. A ring touched by GatPoly reads as a transistor. With cuts at a centre pitch of
+(limit + cut) / 2 or less, one missing cut leaves a stretch inside the limit, count or not.
 """
 
 import argparse
@@ -20,7 +25,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from viefold import kit as kits
+from viefold import build, kit as kits, tiler
+from viefold.primitives import BuildError
 
 # every GDS stream starts with a HEADER record of six bytes
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -48,6 +54,7 @@ class Ring:
     kind: str
     box: db.DBox
     reasons: list = field(default_factory=list)
+    closed: bool = False
 
     def line(self, source):
         corners = f"({self.box.left:.3f}, {self.box.bottom:.3f}) to ({self.box.right:.3f}, {self.box.top:.3f}) um"
@@ -162,6 +169,7 @@ class Judge:
         if holes > 1:
             ring.reasons.insert(0, f"not one loop of Activ ({holes} holes)")
             return ring
+        ring.closed = True
         outer = db.Polygon(list(polygon.each_point_hull()))
         inner = db.Polygon(list(polygon.each_point_hole(0)))
         if not (outer.is_box() and inner.is_box()):
@@ -262,9 +270,55 @@ def subcircuits(path):
     return {name.lower() for name in names}
 
 
-def check(path, kit, ring_limits, netlist=None):
+class Records:
+    """Tap rings that the blocks of a placement description draw, by block name."""
+
+    def __init__(self, path):
+        self.path = path
+        try:
+            self.blocks = build.load(path)
+        except BuildError as error:
+            raise CheckError(str(error)) from None
+        self.counts = {}
+
+    def rings(self, name):
+        if name not in self.counts:
+            if name not in self.blocks:
+                raise CheckError(f"{self.path}: no block {name!r}")
+            try:
+                placed = tiler.tile(name, self.blocks[name])
+            except BuildError as error:
+                raise CheckError(f"{self.path}: {error}") from None
+            self.counts[name] = sum(placement.record.tap_rings() for placement in placed.placements)
+        return self.counts[name]
+
+
+def block_of(path):
+    """The block that a GDS holds, named by its one top cell."""
+    layout = read(path)
+    tops = [cell.name for cell in layout.top_cells()]
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells ({', '.join(tops)}), so name the block with --cell")
+    return tops[0]
+
+
+def plural(number, word):
+    return f"{number} {word}" if number == 1 else f"{number} {word}s"
+
+
+def misses(expected, rings):
+    """Rings of the records not found as any tap loop, plus closed loops beyond the records."""
+    closed = sum(ring.closed for ring in rings)
+    return max(0, expected - len(rings)) + max(0, closed - expected)
+
+
+def check(path, kit, ring_limits, netlist=None, block=None):
     """The number of taps and every tap ring in one GDS, failed or not."""
     layout = read(path)
+    if block is not None:
+        tops = [cell.name for cell in layout.top_cells()]
+        if tops != [block]:
+            raise CheckError(f"{path}: top cell {', '.join(tops)} is not block {block}")
     if netlist is not None:
         tops, names = [cell.name for cell in layout.top_cells()], subcircuits(netlist)
         if not any(name.lower() in names for name in tops):
@@ -283,35 +337,59 @@ def main(argv=None):
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--require-zero", action="store_true", help="exit 1 when any ring fails")
     parser.add_argument("--netlist", help="the cell's extracted netlist, which must hold the GDS's top cell (one GDS only)")
+    parser.add_argument("--description", help="placement description whose records give each block's number of rings")
+    parser.add_argument("--cell", help="the block in the description (one GDS only; default: each GDS's top cell)")
     args = parser.parse_args(argv)
     if args.netlist is not None and len(args.gds) != 1:
         parser.error("--netlist takes exactly one GDS")
+    if args.cell is not None and args.description is None:
+        parser.error("--cell needs --description")
+    if args.cell is not None and len(args.gds) != 1:
+        parser.error("--cell takes exactly one GDS")
 
     try:
         kit = kits.load(args.kit)
         ring_limits = limits(kit)
+        records = None if args.description is None else Records(args.description)
     except (kits.KitError, CheckError) as error:
         print(f"ringcheck: {error}", file=sys.stderr)
         return 2
 
-    failed, errors = 0, []
+    failed, expected_count, closed_count, errors = 0, 0, 0, []
     for path in args.gds:
         try:
-            taps, rings = check(path, kit, ring_limits, args.netlist)
+            block = expected = None
+            if records is not None:
+                block = args.cell or block_of(path)
+                expected = records.rings(block)
+            taps, rings = check(path, kit, ring_limits, args.netlist, block)
         except CheckError as error:
             errors.append(str(error))
             continue
         bad = [ring for ring in rings if ring.reasons]
         for ring in bad:
             print(ring.line(path))
-        print(f"{path}: taps {taps}, rings {len(rings)}, failed {len(bad)}")
+        summary = f"{path}: taps {taps}, rings {len(rings)}, failed {len(bad)}"
         failed += len(bad)
+        if records is not None:
+            closed = sum(ring.closed for ring in rings)
+            if closed != expected:
+                print(f"{path}: block {block}: {plural(closed, 'closed ring')} found, "
+                      f"the records hold {expected}")
+            summary += f", closed {closed} of {expected}"
+            failed += misses(expected, rings)
+            expected_count += expected
+            closed_count += closed
+        print(summary)
 
     # a file that could not be judged leaves no figure
     if errors:
         for error in errors:
             print(f"ringcheck: {error}", file=sys.stderr)
         return 2
+    if records is not None:
+        print(f"expected_count = {expected_count}")
+        print(f"closed_count = {closed_count}")
     print(f"open_count = {failed}")
     if args.require_zero and failed:
         print(f"ringcheck: {failed} guard rings failed", file=sys.stderr)

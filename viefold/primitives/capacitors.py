@@ -68,6 +68,9 @@ class MosCapArray:
     def children(self):
         return [self.unit]
 
+    def tap_rings(self):
+        return self.rows * self.columns * self.unit.tap_rings()
+
     def nominal(self):
         """Gate capacitance in strong inversion (G 1.2 V above B), from the model's oxide thickness, in F."""
         oxide = device_data(self.kit, self.unit.model)

@@ -88,6 +88,9 @@ class FlatCell:
             paint.box(layer, drawn)
         return cell
 
+    def tap_rings(self):
+        return 0
+
 
 class PlacedCell:
     """Pins, outline and drawing of a record whose plan is (placed children, shapes, pins)."""
@@ -115,3 +118,7 @@ class PlacedCell:
         for layer, drawn in shapes:
             paint.box(layer, drawn)
         return cell
+
+    def tap_rings(self):
+        """Tap rings drawn, one count for every placement of a child."""
+        return sum(record.tap_rings() for record, _ in self.plan[0])

@@ -109,6 +109,9 @@ class GuardRing(FlatCell):
     def children(self):
         return []
 
+    def tap_rings(self):
+        return 1
+
     @property
     def band(self):
         """Width of the ring: one contact and its Activ enclosure on both sides."""

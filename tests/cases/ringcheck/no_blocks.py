@@ -1,0 +1,3 @@
+"""A description that names no blocks."""
+
+CELLS = {}
