@@ -80,27 +80,65 @@ def test_stop_fails_when_node3_leaves_its_rail():
         point("stop_bump.txt")
 
 
-@pytest.mark.parametrize("name, passes", [
-    ("high_just_over.txt", True), ("high_just_under.txt", False),
-    ("low_just_under.txt", True), ("low_just_over.txt", False),
-    ("spread_just_under.txt", True), ("spread_just_over.txt", False),
-    ("node4_back_just_under.txt", True), ("node4_back_just_over.txt", False),
+@pytest.mark.parametrize("name, says", [
+    ("high_just_over.txt", None), ("high_just_under.txt", "2 regenerated edges"),
+    ("low_just_under.txt", None), ("low_just_over.txt", "2 regenerated edges"),
+    ("spread_just_under.txt", None), ("spread_just_over.txt", "period spread 5.06%"),
+    ("node4_back_just_under.txt", None), ("node4_back_just_over.txt", "0 returns of node 4"),
+    ("node4_rise_just_over.txt", None), ("node4_rise_just_under.txt", "cycle 8 .* 0 returns of node 4"),
+    ("regen_low_just_under.txt", None), ("regen_low_just_over.txt", "cycle 7 .* 0 regenerated edges"),
+    ("regen_high_just_over.txt", None), ("regen_high_just_under.txt", "cycle 7 .* 0 regenerated edges"),
+    ("mid_just_under.txt", None), ("mid_just_over.txt", "runt at 131.992 ns"),
+    ("discard_last.txt", None), ("discard_next.txt", "period spread 19.44%"),
 ])
-def test_just_past_each_level(name, passes):
-    if passes:
-        assert point(name).kind == "steady"
+def test_just_past_each_level(name, says):
+    if says is None:
+        result = point(name)
+        assert result.kind == "steady" and result.rises == 11
     else:
-        with pytest.raises(tuning.TuningError):
+        with pytest.raises(tuning.TuningError, match=says):
             point(name)
+
+
+@pytest.mark.parametrize("name, kind", [("rises_8.txt", "slow"), ("rises_9.txt", "steady")])
+def test_fewest_rises_for_a_measurement(name, kind):
+    result = point(name)
+    assert result.kind == kind and result.rises == int(name[6])
+    if kind == "steady":
+        assert result.prf_mhz == pytest.approx(50.0, rel=1e-6)
 
 
 # broken input
 
-@pytest.mark.parametrize("name, says", [("empty.txt", "empty"), ("garbled.txt", "garbled line"),
-                                        ("ragged.txt", "4 values for 5 columns"), ("absent.txt", "missing")])
+@pytest.mark.parametrize("name, says", [
+    ("empty.txt", "empty.txt: empty"), ("garbled.txt", "garbled.txt:6: garbled line"),
+    ("ragged.txt", "ragged.txt:8: 4 values for 5 columns"), ("absent.txt", "absent.txt: missing"),
+    ("comment_row.txt", r"comment_row.txt:7: '\*  1.98.*' is a comment"),
+    ("error_line.txt", r"error_line.txt:106: '\*\*\* ERROR.*' is a comment"),
+    ("comment_first.txt", "comment_first.txt:1: .* not a line of vector names"),
+    ("no_names.txt", "no_names.txt:1: .* not a line of vector names"),
+    ("blank_line.txt", "blank_line.txt:7: blank line"),
+    ("doubled_column.txt", r"doubled_column.txt:1: column v\(n3\) named twice"),
+    ("nan.txt", "nan.txt:7: garbled line"),
+])
 def test_broken_files_fail(name, says):
     with pytest.raises(tuning.TuningError, match=says):
         tuning.read_wave(CASES / name)
+
+
+def test_names_without_rows_fail(tmp_path):
+    path = tmp_path / "tuning_0.txt"
+    path.write_text((CASES / "clean.txt").read_text().splitlines()[0] + "\n")
+    with pytest.raises(tuning.TuningError, match="no rows"):
+        tuning.read_wave(path)
+
+
+def test_comment_in_the_balance_point_fails(tmp_path):
+    lines = (CASES / "sweep_stop/tuning_balance.txt").read_text().splitlines()
+    path = tmp_path / "tuning_balance.txt"
+    path.write_text("\n".join([lines[0], "* op", lines[1]]) + "\n")
+    with pytest.raises(tuning.TuningError, match="tuning_balance.txt:2: '\\* op' is a comment"):
+        tuning.read_balance(path)
 
 
 def test_wrong_columns_fail(tmp_path):
@@ -115,6 +153,44 @@ def test_folder_without_balance_point_fails(tmp_path, capsys):
     (tmp_path / "run/tuning_balance.txt").unlink()
     assert tuning.main([str(tmp_path / "run")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("stop", [False, True])
+@pytest.mark.parametrize("name, says", [
+    ("tuning_3b.txt", "tuning_3b.txt: not a point of the bench"),
+    ("tuning_05.txt", "tuning_05.txt: not a point of the bench"),
+    ("tuning_x.txt", "tuning_x.txt: not a point of the bench"),
+])
+def test_table_of_no_point_fails(tmp_path, capsys, name, says, stop):
+    shutil.copytree(CASES / "sweep_stop", tmp_path / "run")
+    shutil.copy(CASES / "clean.txt", tmp_path / "run" / name)
+    assert tuning.main([str(tmp_path / "run")] + ["--stop"] * stop) == 1
+    printed = capsys.readouterr()
+    assert says in printed.err and printed.out == ""
+
+
+@pytest.mark.parametrize("stop", [False, True])
+@pytest.mark.parametrize("gone", ["tuning_0.txt", "tuning_5.txt", "tuning_16.txt"])
+def test_missing_point_fails(tmp_path, capsys, gone, stop):
+    shutil.copytree(CASES / "sweep_stop", tmp_path / "run")
+    (tmp_path / "run" / gone).unlink()
+    assert tuning.main([str(tmp_path / "run")] + ["--stop"] * stop) == 1
+    printed = capsys.readouterr()
+    assert f"{gone} missing, among the points tuning_0.txt to tuning_17.txt" in printed.err
+    assert printed.out == ""
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    assert tuning.main([str(tmp_path / "absent")]) == 1
+    assert "absent: missing" in capsys.readouterr().err
+
+
+def test_broken_point_in_a_folder_fails(tmp_path, capsys):
+    shutil.copytree(CASES / "sweep_stop", tmp_path / "run")
+    shutil.copy(CASES / "comment_row.txt", tmp_path / "run/tuning_9.txt")
+    assert tuning.main([str(tmp_path / "run")]) == 1
+    printed = capsys.readouterr()
+    assert "tuning_9.txt:7:" in printed.err and printed.out == ""
 
 
 def test_no_folder_fails(monkeypatch):

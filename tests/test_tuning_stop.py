@@ -89,6 +89,12 @@ def test_stop_folder_without_files_fails(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
+def test_stop_folder_with_only_the_balance_point_fails(tmp_path, capsys):
+    (tmp_path / "tuning_balance.txt").write_text((CASES / "sweep_stop/tuning_balance.txt").read_text())
+    assert tuning.main([str(tmp_path), "--stop"]) == 1
+    assert "no waveform files" in capsys.readouterr().err
+
+
 def partial(vctrl):
     return tuning.Point(vctrl, "partial", window=WINDOW, source="runt")
 

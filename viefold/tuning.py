@@ -3,11 +3,14 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from viefold import spice
 
 # node 3 must pass both levels (fractions of VCCA) for a full swing
 FULL_LOW = 0.1
@@ -46,34 +49,55 @@ class TuningError(Exception):
 # reading
 
 def read_table(path, columns):
-    """Columns of a wrdata file with vector names, by name."""
+    """Columns of a wrdata file with vector names, by name.
+
+    wrdata writes one line of names and then one line of numbers for each sample, and nothing
+    else, so a comment, an error message, a blank line or a short row is refused."""
     path = Path(path)
     if not path.is_file():
         raise TuningError(f"{path}: missing")
-    lines = [(number, line) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
-             if line.strip() and not line.startswith("*")]
+    lines = path.read_text(errors="replace").splitlines()
     if not lines:
         raise TuningError(f"{path}: empty")
-    names = lines[0][1].split()
+
+    # names
+    names = lines[0].split()
+    if not names or lines[0].lstrip().startswith("*") or any(is_number(name) for name in names):
+        raise TuningError(f"{path}:1: {lines[0].strip()!r} is not a line of vector names")
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise TuningError(f"{path}:1: column {', '.join(doubled)} named twice")
     missing = [name for name in columns if name not in names]
     if missing:
-        raise TuningError(f"{path}: no column {', '.join(missing)}")
+        raise TuningError(f"{path}:1: no column {', '.join(missing)}")
+
+    # rows
     rows = []
-    for number, line in lines[1:]:
+    for number, line in enumerate(lines[1:], 2):
         words = line.split()
+        if not words:
+            raise TuningError(f"{path}:{number}: blank line")
+        if line.lstrip().startswith("*"):
+            raise TuningError(f"{path}:{number}: {line.strip()!r} is a comment or a message, "
+                              f"which wrdata never writes")
         if len(words) != len(names):
             raise TuningError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
         try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise TuningError(f"{path}:{number}: garbled line {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TuningError(f"{path}:{number}: value that is not finite")
-        rows.append(values)
+            rows.append([spice.value(word) for word in words])
+        except ValueError as error:
+            raise TuningError(f"{path}:{number}: garbled line {line.strip()!r} ({error})") from None
     if not rows:
         raise TuningError(f"{path}: no rows")
     data = np.array(rows)
     return {name: data[:, names.index(name)] for name in columns}
+
+
+def is_number(word):
+    try:
+        spice.value(word)
+    except ValueError:
+        return False
+    return True
 
 
 def read_wave(path):
@@ -397,13 +421,31 @@ def stop_point(wave, vm3, vcca, vccb, source):
                      source=f"{source}: {error}")
 
 
+def point_files(folder):
+    """tuning_0.txt, tuning_1.txt and on, as the bench numbers its points, with none left out."""
+    numbered = {}
+    for path in folder.glob("tuning_*.txt"):
+        if path.name == "tuning_balance.txt":
+            continue
+        match = re.fullmatch(r"tuning_(0|[1-9][0-9]*)\.txt", path.name)
+        if not match:
+            raise TuningError(f"{path}: not a point of the bench, whose tables are tuning_<n>.txt")
+        numbered[int(match.group(1))] = path
+    if not numbered:
+        raise TuningError(f"{folder}: no waveform files")
+    absent = [number for number in range(max(numbered) + 1) if number not in numbered]
+    if absent:
+        raise TuningError(f"{folder}: tuning_{absent[0]}.txt missing, "
+                          f"among the points tuning_0.txt to tuning_{max(numbered)}.txt")
+    return [numbered[number] for number in sorted(numbered)]
+
+
 def read_points(folder, judge=analyse):
     folder = Path(folder)
+    if not folder.is_dir():
+        raise TuningError(f"{folder}: missing")
     vm3, vcca, vccb = read_balance(folder / "tuning_balance.txt")
-    files = sorted(folder.glob("tuning_[0-9]*.txt"), key=lambda path: int(path.stem.split("_")[1]))
-    if not files:
-        raise TuningError(f"{folder}: no waveform files")
-    return [judge(read_wave(path), vm3, vcca, vccb, path.name) for path in files]
+    return [judge(read_wave(path), vm3, vcca, vccb, path.name) for path in point_files(folder)]
 
 
 def run(folder):
