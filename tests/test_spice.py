@@ -17,7 +17,7 @@ def test_reads_as_ngspice(text, number):
 
 
 @pytest.mark.parametrize("text", ["", "u", "1x", "2uu", "1u2", "1e", "1.2.3", "1 u", "1,5", "nan", "inf",
-                                  "1e999", "--1", "1uohmv", None, 1.0])
+                                  "1e999", "--1", "1uohmv", "\u0661\u0662", None, 1.0])
 def test_refuses_what_it_cannot_read(text):
     with pytest.raises(ValueError):
         value(text)

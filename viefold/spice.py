@@ -15,7 +15,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 UNITS = ("ohm", "hz", "v", "a", "s", "f", "h", "m")
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(ohm|hz|[vasfhm])?\Z",
-                    re.IGNORECASE)
+                    re.IGNORECASE | re.ASCII)
 
 
 def value(text):
