@@ -141,6 +141,25 @@ def test_comment_in_the_balance_point_fails(tmp_path):
         tuning.read_balance(path)
 
 
+@pytest.mark.parametrize("vm3, vcca, vccb, says", [
+    (0.0, 1.2, 1.2, "VM3 0.0 V outside"),
+    (1.2, 1.2, 1.2, "VM3 1.2 V outside"),
+    (0.73, 0.0, 1.2, "VCCA 0.0 V and VCCB 1.2 V"),
+    (0.73, 1.2, 0.0, "VCCA 1.2 V and VCCB 0.0 V"),
+    (0.001, 1.2, 1.2, None),
+    (1.199, 1.2, 1.2, None),
+])
+def test_balance_limits(tmp_path, vm3, vcca, vccb, says):
+    header = (CASES / "sweep_stop/tuning_balance.txt").read_text().splitlines()[0]
+    path = tmp_path / "tuning_balance.txt"
+    path.write_text(f"{header}\n {vcca:.10e} {vm3:.10e} {vcca:.10e} {vccb:.10e}\n")
+    if says is None:
+        assert tuning.read_balance(path) == (vm3, vcca, vccb)
+    else:
+        with pytest.raises(tuning.TuningError, match=says):
+            tuning.read_balance(path)
+
+
 def test_wrong_columns_fail(tmp_path):
     path = tmp_path / "tuning_0.txt"
     path.write_text(" time v(n3) v(n4)\n 0 0 0\n")

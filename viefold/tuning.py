@@ -122,7 +122,9 @@ def read_balance(path):
     if len(table["v(xvcro.n4)"]) != 1:
         raise TuningError(f"{path}: expected one operating point")
     vm3, vcca, vccb = (float(table[name][0]) for name in BALANCE_COLUMNS)
-    if not (0 < vm3 < vcca and vcca > 0 and vccb > 0):
+    if not (vcca > 0 and vccb > 0):
+        raise TuningError(f"{path}: supplies VCCA {vcca} V and VCCB {vccb} V, both must be above 0 V")
+    if not 0 < vm3 < vcca:
         raise TuningError(f"{path}: VM3 {vm3} V outside the supply {vcca} V")
     return vm3, vcca, vccb
 
