@@ -380,3 +380,11 @@ def test_repeat_prf_apart(apart, passes, order):
     else:
         with pytest.raises(tuning.TuningError, match="disagree at VCTRL 0.080000 V"):
             tuning.sweep(points)
+
+
+@pytest.mark.xfail(strict=True, reason="a sweep run past the floor (floor_hz lowered outside CI) that lost its last "
+                                       "table reads as a sweep that ended one point earlier")
+def test_sweep_past_the_floor_missing_its_last_point_fails():
+    points = ladder(steps=11) + [steady(0.12, 9.9), steady(0.125, 9.0)]
+    with pytest.raises(tuning.TuningError):
+        tuning.sweep(points[:-1])
