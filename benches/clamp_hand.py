@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from viefold import kit as kits
+from viefold import netcompare
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "ref/supply_clamp.spice"
@@ -19,9 +20,6 @@ PULSE = 1.33
 # the middle between agreement and a factor of 2 in log terms.
 LIMIT = math.sqrt(2)
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-
 
 class HandError(ValueError):
     pass
@@ -29,91 +27,49 @@ class HandError(ValueError):
 
 # reference netlist
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise HandError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1)
+def clamp_device(netlist, cell, where):
+    """Total width and the length in um of the NMOS fingers from the supply port to ground.
 
-
-def statements(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise HandError(f"continuation with nothing to continue: {raw.strip()}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt(lines, cell):
-    """Ports and body lines of one .subckt."""
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
-    if len(starts) != 1:
-        raise HandError(f"expected one .subckt {cell}, found {len(starts)}")
-    ports = lines[starts[0]].split()[2:]
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if line.lower().startswith(".ends"):
-            return ports, body
-        body.append(line)
-    raise HandError(f".subckt {cell} has no .ends")
-
-
-def clamp_device(ports, body, where):
-    """Total width and the length in um of the NMOS fingers with their drain on the supply port."""
-    if len(ports) != 2:
-        raise HandError(f"{where}: expected the ports VDD and VSS, found {' '.join(ports) or 'none'}")
-    supply, ground = (port.lower() for port in ports)
+    A finger is an sg13_lv_nmos with either channel end on the supply and the other end and
+    its body on ground, and its gate on an inner net.
+    """
+    circuit = netlist.circuit_by_name(cell)
+    pins = [circuit.net_for_pin(pin.id()) for pin in circuit.each_pin()]
+    if len(pins) != 2 or None in pins:
+        names = " ".join(pin.name() for pin in circuit.each_pin())
+        raise HandError(f"{where}: expected the ports VDD and VSS, found {names or 'none'}")
+    supply, ground = (net.name for net in pins)
     width, lengths = 0.0, set()
-    for line in body:
-        tokens = re.sub(r"\s*=\s*", "=", line).split()
-        nodes = [token.lower() for token in tokens[1:] if "=" not in token]
-        if tokens[0][0].lower() not in "xm" or MODEL not in nodes:
+    for device in circuit.each_device():
+        cls = device.device_class()
+        if cls.name.lower() != MODEL:
             continue
-        if len(nodes) != 5 or nodes[4] != MODEL:
-            raise HandError(f"{where}: {tokens[0]} is not drain, gate, source, body and {MODEL}")
-        drain, gate, source, body_node = nodes[:4]
-        if drain != supply:
+        nets = {terminal.name: device.net_for_terminal(terminal.id()).name for terminal in cls.terminal_definitions()}
+        if supply not in (nets["S"], nets["D"]):
             continue
-        if source != ground or body_node != ground or gate in (supply, ground):
-            raise HandError(f"{where}: {tokens[0]} has its drain on {ports[0]} but is not a clamp finger")
-        parameters = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
-        unknown = sorted(set(parameters) - {"w", "l", "ng"})
-        if unknown:
-            raise HandError(f"{where}: {tokens[0]} has {', '.join(unknown)}, which the hand check does not model")
-        if "w" not in parameters or "l" not in parameters:
-            raise HandError(f"{where}: {tokens[0]} lacks w or l")
-        try:
-            w, l = spice_number(parameters["w"]) * 1e6, spice_number(parameters["l"]) * 1e6
-        except HandError as error:
-            raise HandError(f"{where}: {tokens[0]}: {error}") from None
+        other = nets["D"] if nets["S"] == supply else nets["S"]
+        if other != ground or nets["B"] != ground or nets["G"] in (supply, ground):
+            raise HandError(f"{where}: {device.expanded_name()} has a channel end on {supply} "
+                            "but is not a clamp finger")
+        w, l = device.parameter("W"), device.parameter("L")
         if not (0.01 < w < 1e5 and 0.01 < l < 1e3):
-            raise HandError(f"{where}: {tokens[0]} has an impossible size w={w:g} um, l={l:g} um")
+            raise HandError(f"{where}: {device.expanded_name()} has an impossible size w={w:g} um, l={l:g} um")
         width += w
         lengths.add(round(l, 6))
     if not lengths:
-        raise HandError(f"{where}: no {MODEL} with its drain on {ports[0]}")
+        raise HandError(f"{where}: no {MODEL} from {supply} to {ground}")
     if len(lengths) > 1:
         raise HandError(f"{where}: clamp fingers of different lengths {sorted(lengths)} um")
     return width, lengths.pop()
 
 
 def read_clamp(path=NETLIST, cell=CELL):
+    # The netlist is read flat with parallel fingers joined, whichever way round their ends are.
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise HandError(f"{path}: cannot read the reference netlist ({error.strerror})") from None
-    try:
-        ports, body = subckt(statements(text), cell)
-    except HandError as error:
-        raise HandError(f"{path}: {error}") from None
-    return clamp_device(ports, body, f"{path}: {cell}")
+        netlist = netcompare.read_netlist(str(path), cell)
+    except netcompare.NetcompareError as error:
+        raise HandError(str(error)) from None
+    return clamp_device(netlist, cell, f"{path}: {cell}")
 
 
 # bench figures

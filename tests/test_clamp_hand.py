@@ -1,8 +1,11 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
+
+from viefold import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/clamp_hand"
@@ -83,22 +86,69 @@ def test_fingers_add_up():
     assert clamp_hand.read_clamp(CASES / "fingers.spice") == (pytest.approx(50.0), pytest.approx(0.13))
 
 
+def test_finger_with_drain_and_source_swapped_is_counted():
+    assert clamp_hand.read_clamp(CASES / "swapped.spice") == (pytest.approx(50.0), pytest.approx(0.13))
+
+
+def test_multiplied_fingers_count_m_times():
+    assert clamp_hand.read_clamp(CASES / "multiplied.spice") == (pytest.approx(900.0), pytest.approx(0.13))
+
+
 @pytest.mark.parametrize("name, message", [
-    ("multiplied.spice", "m, which"),
     ("two_lengths.spice", "different lengths"),
-    ("no_clamp.spice", "no sg13_lv_nmos"),
-    ("garbled_width.spice", "not a SPICE number"),
-    ("gate_on_ground.spice", "not a clamp finger"),
+    ("no_clamp.spice", "no sg13_lv_nmos from VDD to VSS"),
+    ("gate_on_ground.spice", "XMC has a channel end on VDD but is not a clamp finger"),
+    ("other_end.spice", "XMC2 has a channel end on VDD but is not a clamp finger"),
     ("no_ends.spice", "no .ends"),
-    ("other_cell.spice", "found 0"),
+    ("other_cell.spice", "no .subckt supply_clamp"),
+    # the line check's own words are left out, only the place is matched
+    ("garbled_width.spice", "garbled_width.spice, line 3"),
+    ("garbled_line.spice", "garbled_line.spice, line 4"),
+    ("run_together.spice", "run_together.spice, line 3"),
+    ("misspelt_model.spice", "misspelt_model.spice, line 4"),
 ])
 def test_bad_netlist_is_refused(name, message):
-    with pytest.raises(clamp_hand.HandError, match=message):
+    with pytest.raises(clamp_hand.HandError, match=re.escape(message)):
         clamp_hand.read_clamp(CASES / name)
 
 
+def test_bad_netlist_fails_main(capsys):
+    netlist = CASES / "misspelt_model.spice"
+    assert clamp_hand.main(["--netlist", str(netlist), "--figures", str(FIXTURE)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "sg13_lv_nmoss" in captured.err
+
+
+def test_width_in_mil_is_refused_or_read_as_25_4_um():
+    try:
+        width, _ = clamp_hand.read_clamp(CASES / "mil_width.spice")
+    except clamp_hand.HandError as error:
+        assert "mil_width.spice, line 3" in str(error)
+    else:
+        assert width == pytest.approx(2 * 25.4)
+
+
+def finger(tmp_path, w, l):
+    path = tmp_path / "supply_clamp.spice"
+    path.write_text(f".subckt supply_clamp VDD VSS\nXMC VDD GATE VSS VSS sg13_lv_nmos w={w} l={l} ng=1\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("w, l", [("99999u", "0.13u"), ("0.011u", "0.13u"), ("10u", "999u"), ("10u", "0.011u")])
+def test_size_just_inside_the_limits_is_read(tmp_path, w, l):
+    width, length = clamp_hand.read_clamp(finger(tmp_path, w, l))
+    assert (width, length) == (pytest.approx(spice.value(w) * 1e6),
+                               pytest.approx(spice.value(l) * 1e6))
+
+
+@pytest.mark.parametrize("w, l", [("100001u", "0.13u"), ("0.0099u", "0.13u"), ("10u", "1001u"), ("10u", "0.0099u")])
+def test_size_just_past_the_limits_is_refused(tmp_path, w, l):
+    with pytest.raises(clamp_hand.HandError, match="impossible size"):
+        clamp_hand.read_clamp(finger(tmp_path, w, l))
+
+
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(clamp_hand.HandError, match="cannot read"):
+    with pytest.raises(clamp_hand.HandError, match="no such file"):
         clamp_hand.read_clamp(tmp_path / "supply_clamp.spice")
 
 
