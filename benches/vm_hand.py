@@ -12,6 +12,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+# The hand check is run as python3 benches/vm_hand.py, where viefold is not installed, so the
+# clone's own package goes first on the path.
+sys.path.insert(0, str(ROOT))
+from viefold import spice  # noqa: E402
+
 TEMPLATE = Path(__file__).with_name("iv_ring_low.sp")
 NETLIST = ROOT / "ref/inv_ring_low.spice"
 CELL = "inv_ring_low"
@@ -21,8 +26,7 @@ VDD = 1.2
 SETTLED = 1e-3
 ITERATIONS = 20
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?m?", re.IGNORECASE)
+PARAMETERS = ("w", "l", "ng")
 
 
 class HandError(ValueError):
@@ -30,60 +34,70 @@ class HandError(ValueError):
 
 
 # reference netlist
+# netcompare's reader joins the fingers and drops ng, which the sweep deck needs, so the two
+# devices are read here, and every line of the cell must be one of them.
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise HandError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1)
-
-
-def statements(text):
+def statements(path, text):
+    """(line number, text) of each statement, continuations joined and comments dropped."""
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("$")[0].split(";")[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise HandError(f"continuation with nothing to continue: {raw.strip()}")
-            lines[-1] += " " + line[1:].strip()
+                raise HandError(f"{path}, line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append(line)
+            lines.append((number, line))
     return lines
 
 
-def devices(lines, where):
-    """Sizes of the one NMOS and the one PMOS among the instance lines."""
+def device(where, line):
+    """Kind and size of one X line of a kit MOS: four nodes, the model, then w, l and ng."""
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    names = [token for token in tokens if "=" not in token]
+    if not names or tokens[:len(names)] != names or not names[0].lower().startswith("x") or len(names[0]) < 2:
+        raise HandError(f"{where}: can't read '{line}' (only X lines of {' and '.join(MODELS.values())})")
+    kinds = [kind for kind, model in MODELS.items() if model == names[-1].lower()]
+    if not kinds:
+        raise HandError(f"{where}: {tokens[0]} calls '{names[-1]}', which is not {' or '.join(MODELS.values())}")
+    if len(names) != 6:
+        raise HandError(f"{where}: {tokens[0]} has {len(names) - 2} nodes, not drain, gate, source and body")
+
+    parameters = {}
+    for token in tokens[len(names):]:
+        name, _, text = token.partition("=")
+        if not name or name.lower() in parameters:
+            raise HandError(f"{where}: {tokens[0]}: can't read '{token}'")
+        try:
+            parameters[name.lower()] = spice.value(text)
+        except ValueError as error:
+            raise HandError(f"{where}: {tokens[0]}: {error}") from None
+    unknown = sorted(set(parameters) - set(PARAMETERS))
+    if unknown:
+        raise HandError(f"{where}: {tokens[0]} has {', '.join(unknown)}, which the sweep deck would drop")
+    if "w" not in parameters or "l" not in parameters:
+        raise HandError(f"{where}: {tokens[0]} lacks w or l")
+    size = {"w": parameters["w"], "l": parameters["l"], "ng": parameters.get("ng", 1.0)}
+    if not (1e-8 < size["w"] < 1e-3 and 1e-8 < size["l"] < 1e-3) or size["ng"] < 1 or size["ng"] != int(size["ng"]):
+        raise HandError(f"{where}: {tokens[0]} has an impossible size {size}")
+    size["ng"] = int(size["ng"])
+    return kinds[0], size
+
+
+def devices(path, cell, lines):
+    """Sizes of the one NMOS and the one PMOS that the cell's lines hold."""
     found = {}
-    for line in lines:
-        tokens = re.sub(r"\s*=\s*", "=", line).split()
-        if tokens[0][0].lower() not in "xm":
-            continue
-        models = [kind for kind, model in MODELS.items() if model in (token.lower() for token in tokens)]
-        if not models:
-            continue
-        kind = models[0]
+    for number, line in lines:
+        where = f"{path}, line {number}"
+        kind, size = device(where, line)
         if kind in found:
             raise HandError(f"{where}: more than one {MODELS[kind]} device")
-        parameters = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
-        unknown = sorted(set(parameters) - {"w", "l", "ng"})
-        if unknown:
-            raise HandError(f"{where}: {tokens[0]} has {', '.join(unknown)}, which the sweep deck would drop")
-        if "w" not in parameters or "l" not in parameters:
-            raise HandError(f"{where}: {tokens[0]} lacks w or l")
-        try:
-            size = {"w": spice_number(parameters["w"]), "l": spice_number(parameters["l"]),
-                    "ng": spice_number(parameters.get("ng", "1"))}
-        except HandError as error:
-            raise HandError(f"{where}: {tokens[0]}: {error}") from None
-        if not (1e-8 < size["w"] < 1e-3 and 1e-8 < size["l"] < 1e-3) or size["ng"] < 1 or size["ng"] != int(size["ng"]):
-            raise HandError(f"{where}: {tokens[0]} has an impossible size {size}")
-        size["ng"] = int(size["ng"])
         found[kind] = size
     for kind, model in MODELS.items():
         if kind not in found:
-            raise HandError(f"{where}: no {model} device")
+            raise HandError(f"{path}: {cell}: no {model} device")
     return found
 
 
@@ -92,16 +106,17 @@ def read_sizes(path=NETLIST, cell=CELL):
         text = Path(path).read_text()
     except OSError as error:
         raise HandError(f"{path}: cannot read the reference netlist ({error.strerror})") from None
-    lines = statements(text)
-    starts = [index for index, line in enumerate(lines)
-              if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    except UnicodeDecodeError:
+        raise HandError(f"{path}: cannot read the reference netlist (not text)") from None
+    lines = statements(path, text)
+    starts = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
     if len(starts) != 1:
         raise HandError(f"{path}: expected one .subckt {cell}, found {len(starts)}")
     body = []
-    for line in lines[starts[0] + 1:]:
-        if line.lower().startswith(".ends"):
-            return devices(body, f"{path}: {cell}")
-        body.append(line)
+    for number, line in lines[starts[0] + 1:]:
+        if line.lower().split()[0] == ".ends":
+            return devices(path, cell, body)
+        body.append((number, line))
     raise HandError(f"{path}: .subckt {cell} has no .ends")
 
 

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests/fixtures/vm_hand"
 NETLIST = ROOT / "ref/inv_ring_low.spice"
+CASES = ROOT / "tests/cases/vm_hand"
 spec = importlib.util.spec_from_file_location("vm_hand", ROOT / "benches/vm_hand.py")
 vm_hand = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(vm_hand)
@@ -99,7 +100,8 @@ def test_factor_two_in_k_ratio_falls_outside_the_tolerance(tmp_path, name, facto
 
 def test_fixture_deck_has_the_sizes_of_the_reference_netlist():
     deck = (FIXTURE / "iv_ring_low.sp").read_text()
-    assert vm_hand.devices(vm_hand.statements(deck), "fixture") == vm_hand.read_sizes(NETLIST)
+    found = dict(vm_hand.device("fixture", line) for line in deck.splitlines() if line.startswith("XM"))
+    assert found == vm_hand.read_sizes(NETLIST)
     assert deck == vm_hand.render(vm_hand.read_sizes(NETLIST))
 
 
@@ -263,6 +265,51 @@ def test_reference_netlist_without_the_pmos_fails(tmp_path):
 def test_garbled_reference_netlist_fails(tmp_path, change, words):
     with pytest.raises(vm_hand.HandError, match=re.escape(words)):
         vm_hand.read_sizes(edited_netlist(tmp_path, change))
+
+
+def test_sizes_with_units_read_as_spice_reads_them():
+    assert vm_hand.read_sizes(CASES / "units.spice") == vm_hand.read_sizes(NETLIST)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("misspelt_model.spice", "misspelt_model.spice, line 3: XMN calls 'sg13_lv_nmoss'"),
+    ("garbled_line.spice", "garbled_line.spice, line 3: XMN calls 'VSS'"),
+    ("run_together.spice", "run_together.spice, line 3: can't read"),
+    ("other_element.spice", "other_element.spice, line 5: can't read 'C1 Y VSS 1f'"),
+    ("three_nodes.spice", "three_nodes.spice, line 3: XMN has 3 nodes"),
+])
+def test_unreadable_line_is_refused(name, words):
+    with pytest.raises(vm_hand.HandError, match=re.escape(words)):
+        vm_hand.read_sizes(CASES / name)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("w=16u", "w=999u"),
+    lambda text: text.replace("l=1u", "l=999u"),
+    lambda text: text.replace("w=1u", "w=0.011u"),
+    lambda text: text.replace("l=4u", "l=0.011u"),
+], ids=["w_under_1mm", "l_under_1mm", "w_over_10nm", "l_over_10nm"])
+def test_size_just_inside_the_limits_is_read(tmp_path, change):
+    vm_hand.read_sizes(edited_netlist(tmp_path, change))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("w=16u", "w=1001u"),
+    lambda text: text.replace("l=1u", "l=1001u"),
+    lambda text: text.replace("w=1u", "w=0.0099u"),
+    lambda text: text.replace("l=4u", "l=0.0099u"),
+    lambda text: text.replace("ng=1", "ng=0"),
+], ids=["w_over_1mm", "l_over_1mm", "w_under_10nm", "l_under_10nm", "no_finger"])
+def test_size_just_past_the_limits_is_refused(tmp_path, change):
+    with pytest.raises(vm_hand.HandError, match="impossible size"):
+        vm_hand.read_sizes(edited_netlist(tmp_path, change))
+
+
+def test_continuation_with_nothing_to_continue_fails(tmp_path):
+    path = tmp_path / "inv_ring_low.spice"
+    path.write_text("+ w=1u\n" + NETLIST.read_text())
+    with pytest.raises(vm_hand.HandError, match=re.escape("inv_ring_low.spice, line 1: continuation")):
+        vm_hand.read_sizes(path)
 
 
 # simulator

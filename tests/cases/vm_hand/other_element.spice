@@ -1,0 +1,6 @@
+* a capacitor on the output, which the sweep deck would leave out
+.subckt inv_ring_low A Y VCCA VSS
+XMN Y A VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMP Y A VCCA VCCA sg13_lv_pmos w=16u l=1u ng=4
+C1 Y VSS 1f
+.ends
