@@ -1,6 +1,7 @@
 import dataclasses
 import importlib.util
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -245,3 +246,87 @@ def test_unequal_m0_lengths_fail(tmp_path):
     path.write_text(NETLIST.replace("w=8u l=0.4u ng=1\nXMN3", "w=8u l=0.5u ng=1\nXMN3"))
     with pytest.raises(ModelError, match="unequal lengths"):
         prf_model.vcro_sizes(path)
+
+
+CASES = ROOT / "tests/cases/prf_model"
+
+
+def test_extracted_netlist_gives_the_reference_sizes():
+    assert prf_model.vcro_sizes(CASES / "extracted.spice") == prf_model.vcro_sizes(ROOT / "ref/vcro.spice")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("misspelt_model.spice", "misspelt_model.spice, line 6: XM0b calls 'sg13_lv_pmoss'"),
+    ("garbled_line.spice", "garbled_line.spice, line 6: XM0b calls 'VCCA'"),
+    ("m_element.spice", "m_element.spice, line 6: can't read"),
+    ("garbled_number.spice", "garbled_number.spice, line 6: XM0b: '0.4uu' is not a SPICE number"),
+    ("multiplied.spice", "multiplied.spice, line 5: XM0 has m"),
+    ("half_finger.spice", "half_finger.spice, line 5: XM0 has an impossible size"),
+    ("cell_call.spice", "cell_call.spice, line 3: XI1 calls 'inv_x1'"),
+    ("capacitor_parameter.spice", "capacitor_parameter.spice, line 9: can't read 'C1 N4 VSS c=10f'"),
+    ("no_ends.spice", "no_ends.spice: .subckt vcro has no .ends"),
+])
+def test_unreadable_netlist_is_refused(name, words):
+    with pytest.raises(ModelError, match=re.escape(words)):
+        prf_model.vcro_sizes(CASES / name)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read the netlist"):
+        prf_model.vcro_sizes(tmp_path / "vcro.spice")
+
+
+def test_bench_refuses_a_bad_netlist_before_it_writes_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(prf_model.shutil, "which", lambda name: "/usr/bin/" + name)
+    code = prf_model.main(["bench", "--folder", str(tmp_path), "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(CASES / "misspelt_model.spice")])
+    assert code == 1 and not (tmp_path / "m0_dc.sp").exists()
+
+
+# limits of the fit
+
+@pytest.mark.parametrize("current, refused", [(-0.9e-9, False), (-1.1e-9, True)])
+def test_current_sign_check_just_inside_and_past(tmp_path, current, refused):
+    write_sweep(tmp_path, 0.30, 0.35, 1.5e-3)
+    path = tmp_path / "m0_dc.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    lines[1] = " ".join(fields[:3] + [f"{current:.3e}"])
+    path.write_text("\n".join(lines) + "\n")
+    if refused:
+        with pytest.raises(ModelError, match="sources current"):
+            prf_model.read_sweep(tmp_path)
+    else:
+        assert prf_model.read_sweep(tmp_path)[2][0] == pytest.approx(-current)
+
+
+def level_sweep(folder, levels, vt0=0.30, gamma=0.35, k=1.5e-3):
+    device = prf_model.Device(k=k, vt0=vt0, gamma=gamma, vdd=VDD)
+    rows = [(source, source, gate, float(device.current(source, gate)))
+            for gate in np.arange(-0.2, 1.001, 0.02) for source in levels]
+    np.savetxt(folder / "m0_dc.txt", rows, header="v-sweep v(n4) v(vctrl) i(Vn3)", comments="")
+    return prf_model.read_sweep(folder)
+
+
+def test_three_source_levels_at_the_window_edges_fit(tmp_path):
+    device, table = prf_model.fit_device(*level_sweep(tmp_path, [0.55, 0.85, 1.15]), VDD)
+    assert [level for level, _, _ in table] == pytest.approx([0.55, 0.85, 1.15])
+    assert device.k == pytest.approx(1.5e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("levels", [[0.55, 0.85], [0.549, 0.85, 1.15], [0.55, 0.85, 1.151]],
+                         ids=["two_levels", "low_level_just_below", "high_level_just_above"])
+def test_two_source_levels_in_the_window_fail(tmp_path, levels):
+    with pytest.raises(ModelError, match="2 source levels"):
+        prf_model.fit_device(*level_sweep(tmp_path, levels), VDD)
+
+
+def test_fit_points_just_inside_and_past_the_minimum():
+    drive = np.array([0.36, 0.40, 0.45, 0.50, 0.55, 0.90])
+    current = 1e-3 / 2 * (drive - 0.35) ** 2
+    inside = (current >= prf_model.WINDOW_A[0]) & (current <= prf_model.WINDOW_A[1])
+    assert inside.sum() == prf_model.FIT_MIN_POINTS
+    vt, k = prf_model.fit_level(drive, current)
+    assert (vt, k) == (pytest.approx(0.35, abs=1e-6), pytest.approx(1e-3, rel=1e-6))
+    with pytest.raises(ModelError, match=f"3 points between 1 and 100 uA, {prf_model.FIT_MIN_POINTS} needed"):
+        prf_model.fit_level(np.delete(drive, 1), np.delete(current, 1))

@@ -15,6 +15,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+# signoff runs the m0_dc bench with the system python3, where viefold is not installed, so the
+# clone's own package goes first on the path.
+sys.path.insert(0, str(ROOT))
+from viefold import spice  # noqa: E402
+
 LIMITS = ROOT / "signoff/uwb_emitter.limits.toml"
 POINTS_DECK = ROOT / "benches/prf_points.sp"
 SWEEP_DECK = ROOT / "benches/m0_dc.sp"
@@ -437,25 +442,81 @@ def tuning_figures(path):
 
 # sizes from the vcro netlist
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
+# netcompare's reader refuses the parasitic capacitors of an extracted netlist and joins the
+# fingers, whose count the sweep deck needs, so the cell is read here, and every line of it
+# must be a kit device, a resistor or a capacitor.
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+MODELS_NAME = {kind: model for model, kind in MODELS.items()}
+NODES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}
 
 # device role: (kind, net on the gate, net on one channel end)
 ROLES = {"m0": ("p", "vctrl", "n4"), "n3": ("n", "n4", "n1"), "p3": ("p", "n4", "n1"),
          "n1": ("n", "n1", "n2"), "p1": ("p", "n1", "n2")}
 
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ModelError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1)
-
-
 def net(name):
     # extracted pieces of a net are NET__n, and x1/n is x1_n
     return name.lower().split("__")[0]
+
+
+def netlist_lines(path, text):
+    """(line number, text) of each statement, continuations joined and comments dropped."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ModelError(f"{path}, line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def transistor(where, line):
+    """Kind, drain, gate, source and (w, l, ng) of a kit MOS line; None for any other device."""
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    head = tokens[0].lower()
+    if head[0] in "rc" and len(tokens[0]) > 1:
+        if len(tokens) != 4 or "=" in line:
+            raise ModelError(f"{where}: can't read '{line}' (a resistor or capacitor takes two nodes and a value)")
+        try:
+            spice.value(tokens[3])
+        except ValueError as error:
+            raise ModelError(f"{where}: {tokens[0]}: {error}") from None
+        return None
+    names = [token for token in tokens if "=" not in token]
+    if not names or head[0] != "x" or len(tokens[0]) < 2 or tokens[:len(names)] != names:
+        raise ModelError(f"{where}: can't read '{line}' (only X calls of kit devices, R and C)")
+    model = names[-1].lower()
+    if model not in NODES:
+        raise ModelError(f"{where}: {tokens[0]} calls '{names[-1]}', which is not one of the kit devices "
+                         f"{', '.join(NODES)}")
+    if len(names) - 2 != NODES[model]:
+        raise ModelError(f"{where}: {tokens[0]} has {len(names) - 2} nodes, {model} takes {NODES[model]}")
+
+    parameters = {}
+    for token in tokens[len(names):]:
+        name, _, text = token.partition("=")
+        if not name or name.lower() in parameters:
+            raise ModelError(f"{where}: {tokens[0]}: can't read '{token}'")
+        try:
+            parameters[name.lower()] = spice.value(text)
+        except ValueError as error:
+            raise ModelError(f"{where}: {tokens[0]}: {error}") from None
+    if model not in MODELS:
+        return None
+    if "w" not in parameters or "l" not in parameters:
+        raise ModelError(f"{where}: {tokens[0]} lacks w or l")
+    if "m" in parameters:
+        raise ModelError(f"{where}: {tokens[0]} has m, which the sweep deck would drop")
+    width, length, fingers = parameters["w"], parameters["l"], parameters.get("ng", 1.0)
+    if width <= 0 or length <= 0 or fingers < 1 or fingers != int(fingers):
+        raise ModelError(f"{where}: {tokens[0]} has an impossible size w={width:g}, l={length:g}, ng={fingers:g}")
+    drain, gate, source = (net(name) for name in names[1:4])
+    return MODELS[model], drain, gate, source, (width, length, int(fingers))
 
 
 def vcro_sizes(path):
@@ -464,36 +525,26 @@ def vcro_sizes(path):
         text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"{path}: cannot read the netlist ({error.strerror or error})") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "vcro"]]
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: cannot read the netlist (not text)") from None
+    lines = netlist_lines(path, text)
+    starts = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".subckt", "vcro"]]
     if len(starts) != 1:
         raise ModelError(f"{path}: expected one .subckt vcro, found {len(starts)}")
     found = {role: [] for role in ROLES}
-    for line in lines[starts[0] + 1:]:
-        if line.lower().startswith(".ends"):
+    for number, line in lines[starts[0] + 1:]:
+        if line.lower().split()[0] == ".ends":
             break
-        tokens = re.sub(r"\s*=\s*", "=", line).split()
-        models = [MODELS[token.lower()] for token in tokens if token.lower() in MODELS]
-        if tokens[0][0].lower() not in "xm" or not models or len(tokens) < 6:
+        device = transistor(f"{path}, line {number}", line)
+        if device is None:
             continue
-        drain, gate, source = (net(token) for token in tokens[1:4])
-        parameters = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
-        try:
-            size = (spice_number(parameters["w"]), spice_number(parameters["l"]),
-                    int(spice_number(parameters.get("ng", "1"))))
-        except KeyError:
-            raise ModelError(f"{path}: {tokens[0]} lacks w or l") from None
-        for role, (kind, gate_net, end) in ROLES.items():
-            if models[0] == kind and gate == gate_net and end in (drain, source):
+        kind, drain, gate, source, size = device
+        for role, (role_kind, gate_net, end) in ROLES.items():
+            if kind == role_kind and gate == gate_net and end in (drain, source):
                 found[role].append(size)
     else:
         raise ModelError(f"{path}: .subckt vcro has no .ends")
+
     sizes = {}
     for role, parts in found.items():
         kind, gate_net, end = ROLES[role]
@@ -505,9 +556,6 @@ def vcro_sizes(path):
             raise ModelError(f"{path}: the {role} devices have unequal lengths")
         sizes[role] = (sum(width for width, _, _ in parts), parts[0][1], sum(ng for _, _, ng in parts))
     return sizes
-
-
-MODELS_NAME = {kind: model for model, kind in MODELS.items()}
 
 
 def size_params(sizes):
