@@ -64,6 +64,19 @@ class ModelError(RuntimeError):
 
 # sweep files
 
+def number_rows(path, lines, first):
+    """Rows of plain numbers, as wrdata and echo write them; any other line is refused."""
+    rows = []
+    for number, line in enumerate(lines, first):
+        try:
+            rows.append([float(value) for value in line.split()])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {line.strip()!r} is not a row of numbers") from None
+        if not rows[-1]:
+            raise ModelError(f"{path}:{number}: blank line")
+    return rows
+
+
 def read_columns(path, names, minimum=10):
     path = Path(path)
     try:
@@ -75,10 +88,7 @@ def read_columns(path, names, minimum=10):
     found = [name.lower() for name in lines[0].split()]
     if found != [name.lower() for name in names]:
         raise ModelError(f"{path}: columns {' '.join(found) or '(none)'}, expected {' '.join(names)}")
-    try:
-        rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
-    except ValueError as error:
-        raise ModelError(f"{path}: garbled number ({error})") from None
+    rows = number_rows(path, lines[1:], 2)
     if len(rows) < minimum or any(len(row) != len(names) for row in rows):
         raise ModelError(f"{path}: {len(rows)} rows, ragged or fewer than {minimum}")
     data = np.array(rows)
@@ -98,9 +108,13 @@ def read_sweep(folder):
 def read_m0_capacitance(folder):
     path = Path(folder) / "m0_cap.txt"
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ModelError(f"{path}: unreadable ({error})") from None
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror or error})") from None
+    rows = number_rows(path, lines, 1)
+    if any(len(row) != 3 for row in rows):
+        raise ModelError(f"{path}: not rows of source voltage, gate voltage and capacitance")
+    data = np.array(rows, ndmin=2)
     if data.shape[1:] != (3,) or len(data) < 4 or not np.all(np.isfinite(data)):
         raise ModelError(f"{path}: not rows of source voltage, gate voltage and capacitance")
     sources = np.unique(np.round(data[:, 0], 6))
