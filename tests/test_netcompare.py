@@ -92,6 +92,33 @@ def test_garbled_file_is_an_error(ref):
         assert ref in result.messages[0]
 
 
+@pytest.mark.parametrize("ref,words", [
+    ("garbled_value", "line 4: not a number: w=4uu"),
+    ("garbled_duplicate_call", "line 4: XMN given twice in .subckt inv_ring_high"),
+    ("garbled_escaped_name", "klayout reads its name differently from the line check"),
+])
+def test_garbled_value_and_names_are_errors(ref, words):
+    for reverse in (False, True):
+        result = run(ref, reverse=reverse)
+        assert result.error and result.exit_code == 2, result.report()
+        assert words in result.messages[0], result.report()
+
+
+# numbers are read as ngspice reads them (1mil = 25.4u), not as klayout does (1mil = 1m)
+@both_orders
+def test_widths_in_mil_and_lengths_in_um_match(reverse):
+    result = run("inv_ref_mil", reverse=reverse)
+    assert result.ok, result.report()
+
+
+@both_orders
+def test_width_in_mil_off_1p2_percent_fails(reverse):
+    result = run("inv_ref_mil_plus1p2", reverse=reverse)
+    assert result.status == "mismatch", result.report()
+    assert any(re.search(r"SG13_LV_PMOS\): W (4 vs 4.048|4.048 vs 4)$", message)
+               for message in result.messages), result.report()
+
+
 def test_missing_file_and_unknown_cell_are_errors():
     result = run("no_such_file")
     assert result.error and "no such file" in result.messages[0]

@@ -12,6 +12,8 @@ import tomllib
 
 import klayout.db as kdb
 
+from viefold.spice import value
+
 # kit devices
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIM_MODELS = ("cap_cmim",)
@@ -40,7 +42,7 @@ _MOS4 = kdb.DeviceClassMOS4Transistor
 _RES = kdb.DeviceClassResistorWithBulk
 
 
-def _kind(model: str) -> str | None:
+def device_kind(model: str) -> str | None:
     model = model.lower()
     if model in MOS_MODELS:
         return "mos"
@@ -166,11 +168,10 @@ class NetcompareError(Exception):
 
 # line check
 # Every logical line is checked before klayout reads the file, because its
-# reader takes "w=2uu" as 2u and skips unknown lines with only a warning.
+# reader skips unknown lines with only a warning. Its numbers are not used
+# either, because it takes "w=2uu" as 2u and "w=1mil" as 1m.
 _NAME = r"[A-Za-z0-9_.:,!+$/&\\#\[\]|<>]+"
 _NAME_RE = re.compile(_NAME + r"\Z")
-_NUMBER_RE = re.compile(
-    r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?\Z", re.I)
 _PARAM_RE = re.compile(r"(" + _NAME + r")=(\S+)\Z")
 
 
@@ -179,7 +180,7 @@ class _Call:
     where: str
     model: str
     nodes: list[str]
-    params: dict[str, str]
+    params: dict[str, float]
 
 
 def _logical_lines(path: str, text: str):
@@ -203,19 +204,20 @@ def _logical_lines(path: str, text: str):
     return lines
 
 
-def _split(where: str, tokens: list[str]) -> tuple[list[str], dict[str, str]]:
+def _split(where: str, tokens: list[str]) -> tuple[list[str], dict[str, float]]:
     """Positional names, then name=value parameters."""
     names: list[str] = []
-    params: dict[str, str] = {}
+    params: dict[str, float] = {}
     for token in tokens:
         match = _PARAM_RE.match(token)
         if match:
             key = match.group(1).upper()
             if key in params:
                 raise NetcompareError(f"{where}: parameter {match.group(1)} given twice")
-            if not _NUMBER_RE.match(match.group(2)):
-                raise NetcompareError(f"{where}: not a number: {token}")
-            params[key] = match.group(2)
+            try:
+                params[key] = value(match.group(2))
+            except ValueError:
+                raise NetcompareError(f"{where}: not a number: {token}") from None
         elif params:
             raise NetcompareError(f"{where}: '{token}' after the parameters")
         elif not _NAME_RE.match(token):
@@ -225,10 +227,14 @@ def _split(where: str, tokens: list[str]) -> tuple[list[str], dict[str, str]]:
     return names, params
 
 
-def _check_lines(path: str, text: str) -> dict[str, list[str]]:
-    """Parameter names of every .subckt, by upper-case subcircuit name."""
+def _check_lines(path: str, text: str) -> tuple[dict[str, list[str]], dict[tuple[str, str], dict[str, float]]]:
+    """Parameter names of every .subckt, and the parameters of every call.
+
+    Both are keyed by upper-case names: the subcircuit's, and the subcircuit's with the call's.
+    """
     subckts: dict[str, list[str]] = {}
     calls: list[_Call] = []
+    values: dict[tuple[str, str], dict[str, float]] = {}
     current: str | None = None
     current_name = ""
 
@@ -270,6 +276,10 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
             names, params = _split(where, tokens[1:])
             if not names:
                 raise NetcompareError(f"{where}: call without a subcircuit name")
+            key = (current, tokens[0][1:].upper())
+            if key in values:
+                raise NetcompareError(f"{where}: {tokens[0]} given twice in .subckt {current_name}")
+            values[key] = params
             calls.append(_Call(where, names[-1], names[:-1], params))
         else:
             raise NetcompareError(f"{where}: can't read '{line}' "
@@ -279,7 +289,7 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
 
     # calls
     for call in calls:
-        kind = _kind(call.model)
+        kind = device_kind(call.model)
         if kind is not None:
             if len(call.nodes) != NODES[kind]:
                 raise NetcompareError(f"{call.where}: {call.model} needs {NODES[kind]} "
@@ -296,29 +306,33 @@ def _check_lines(path: str, text: str) -> dict[str, list[str]]:
         else:
             raise NetcompareError(f"{call.where}: unknown subcircuit or device "
                                   f"'{call.model}'")
-    return subckts
+    return subckts, values
 
 
 # reading
 class _KitDelegate(kdb.NetlistSpiceReaderDelegate):
-    """Turns X calls to kit models into klayout devices."""
+    """Turns X calls to kit models into klayout devices, with the line check's numbers."""
+
+    def __init__(self, values: dict[tuple[str, str], dict[str, float]]):
+        super().__init__()
+        self.values = values
 
     def wants_subcircuit(self, name):
         return name.lower() in KIT_DEVICES
 
     def element(self, circuit, el, name, model, value, nets, params):
-        kind = _kind(model)
+        kind = device_kind(model)
         if el != "X" or kind is None:
             self.error(f"element {el}{name} {model} is not a kit device")
 
         # parameters and nodes
+        params = self.values.get((circuit.name.upper(), name.upper()))
+        if params is None:
+            self.error(f"device X{name} {model} in {circuit.name}: klayout reads its name "
+                       "differently from the line check")
         for param in REQUIRED:
-            if not isinstance(params.get(param), float) or params[param] <= 0.0:
+            if param not in params or params[param] <= 0.0:
                 self.error(f"device X{name} {model}: missing or bad {param.lower()}=")
-        for param, param_value in params.items():
-            if not isinstance(param_value, float):
-                self.error(f"device X{name} {model}: {param.lower()}={param_value} "
-                           "is not a number")
         if params.get("M", 1.0) <= 0.0:
             self.error(f"device X{name} {model}: m must be positive")
         bends = params.get("B", 0.0)
@@ -353,12 +367,12 @@ def read_netlist(path: str, cell: str) -> kdb.Netlist:
             text = file.read()
     except (OSError, UnicodeDecodeError) as error:
         raise NetcompareError(f"{path}: can't read: {error}") from None
-    subckts = _check_lines(path, text)
+    subckts, values = _check_lines(path, text)
     if cell.upper() not in subckts:
         raise NetcompareError(f"{path}: no .subckt {cell}")
 
     netlist = kdb.Netlist()
-    reader = kdb.NetlistSpiceReader(_KitDelegate())
+    reader = kdb.NetlistSpiceReader(_KitDelegate(values))
     try:
         netlist.read(path, reader)
     except RuntimeError as error:
@@ -382,7 +396,7 @@ def read_netlist(path: str, cell: str) -> kdb.Netlist:
     netlist.flatten()
     netlist.combine_devices()
     for cls in netlist.each_device_class():
-        kind = _kind(cls.name)
+        kind = device_kind(cls.name)
         if kind is not None:
             cls.equal_parameters = _tolerances(kind, cls)
     return netlist
@@ -418,7 +432,7 @@ def _device_diff(xref, netlist_device: kdb.Device, reference_device: kdb.Device)
 
     # Swappable terminals (drain and source, a resistor's ends) are compared
     # as a group, because the comparer may pair them either way round.
-    swappable = SWAPPABLE.get(_kind(cls.name), ())
+    swappable = SWAPPABLE.get(device_kind(cls.name), ())
     groups: dict[str, list] = {}
     for terminal in cls.terminal_definitions():
         key = swappable[0] if terminal.name in swappable else terminal.name
