@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from viefold import build, kit as kits, wireres
+from viefold import build, kit as kits
 from viefold.primitives import BuildError
 from viefold.router import assign_tracks
 from viefold.tiler import tile
@@ -157,55 +157,6 @@ def test_wide_net_is_drawn_at_its_width():
     risers = [drawn for layer, drawn in placed.wires if layer == "Metal3"]
     assert risers and all(riser.width() == pytest.approx(4.0) for riser in risers)
     assert sum(1 for layer, _ in placed.wires if layer == "Via2") > 50
-
-
-# wire resistance
-def test_ladder_resistance_matches_hand_sum(capsys):
-    # OUT - 1 ohm - a - 2 ohm - b, with 4 ohm from OUT to b: a sees 1 || 6 = 0.857 ohm, b sees 3 || 4 = 1.714 ohm
-    code = wireres.main([str(CASES.parent / "wireres" / "ladder.spice"), "--cell", "ladder", "--net", "OUT:nfet"])
-    out = capsys.readouterr().out
-    assert code == 0
-    assert "r_out_max_ohm = 1.71429" in out
-    assert "r_out_min_ohm = 0.857143" in out
-
-
-@pytest.mark.parametrize("name", ["ladder", "ladder_swapped"])
-def test_worst_terminal_in_both_orders(name, capsys):
-    assert wireres.main([str(CASES.parent / "wireres" / f"{name}.spice"), "--cell", "ladder",
-                         "--net", "OUT:nfet"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert "r_out_max_ohm = 1.71429" in lines
-    assert lines.index(next(line for line in lines if "__b)" in line)) > lines.index(
-        next(line for line in lines if "__a)" in line))
-
-
-def test_parallel_resistance_ties_every_terminal(capsys):
-    # a and b tied: OUT - 1 ohm - a, OUT - 4 ohm - b, a - 2 ohm - b shorted: 1 || 4 = 0.8 ohm
-    assert wireres.main([str(CASES.parent / "wireres" / "ladder.spice"), "--cell", "ladder",
-                         "--net", "OUT:nfet"]) == 0
-    assert "r_out_all_ohm = 0.8" in capsys.readouterr().out
-
-
-def test_ngspice_check_agrees(capsys):
-    assert wireres.main([str(CASES.parent / "wireres" / "ladder.spice"), "--cell", "ladder",
-                         "--net", "OUT:nfet", "--check"]) == 0
-    assert "r_out_max_spice_ohm = 1.71429" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("name,args,words", [
-    ("missing", ["--net", "OUT:nfet"], "no such netlist"),
-    ("ladder", ["--net", "OUT"], "is not PORT:MODEL"),
-    ("ladder", ["--net", "NOPE:nfet"], "NOPE is not a port"),
-    ("ladder", ["--net", "OUT:pfet"], "no pfet terminal on net OUT"),
-    ("garbled_value", ["--net", "OUT:nfet"], "'1x2' is not a number"),
-    ("open_terminal", ["--net", "OUT:nfet"], "no resistive path to the port"),
-    ("short_line", ["--net", "OUT:nfet"], "is short"),
-])
-def test_bad_input_fails(name, args, words, capsys):
-    assert wireres.main([str(CASES.parent / "wireres" / f"{name}.spice"), "--cell", "ladder"] + args) == 2
-    captured = capsys.readouterr()
-    assert words in captured.err
-    assert "r_out" not in captured.out
 
 
 # supply straps and source access

@@ -10,69 +10,125 @@ from pathlib import Path
 
 import numpy as np
 
-# SPICE scale suffixes, longest first
-SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
-            ("p", 1e-12), ("f", 1e-15))
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)\Z")
+from viefold.netcompare import NODES, device_kind
+from viefold.spice import value as spice_value
 
 
 class WireError(Exception):
     pass
 
 
-def value(text):
-    match = NUMBER.match(text.lower())
-    if not match:
-        raise WireError(f"{text!r} is not a number")
-    number, suffix = float(match.group(1)), match.group(2)
-    for name, scale in SUFFIXES:
-        if suffix.startswith(name):
-            return number * scale
-    if suffix and not suffix.startswith("ohm"):
-        raise WireError(f"{text!r} has an unknown suffix")
-    return number
+def value(text, where=None):
+    try:
+        return spice_value(text)
+    except ValueError:
+        raise WireError(f"{where + ': ' if where else ''}{text!r} is not a number") from None
+
+
+def statements(path, text):
+    """(line number, text) of each statement, with '+' lines joined to the one they continue."""
+    found, joinable = [], False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            # refused after a comment or blank line, because SPICE readers differ on what it continues
+            if not joinable:
+                raise WireError(f"{path}, line {number}: '+' continues no statement")
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:])
+        elif not line or line.startswith("*"):
+            joinable = False
+        else:
+            found.append((number, line))
+            joinable = True
+    return found
 
 
 def read(path, cell):
-    """Ports, resistors (a, b, ohms) and devices (name, model, nodes) of one subcircuit."""
+    """Ports, resistors (a, b, ohms) and devices (name, model, nodes) of one subcircuit.
+
+    An extracted ladder holds R and C elements and X calls of kit devices, and
+    every other line is refused. KLayout's SPICE reader is not used, because it
+    reads '1x2' as 1 and '1mil' as 1m, takes a subcircuit without .ends and
+    upper-cases the node names.
+    """
     path = Path(path)
     if not path.is_file():
         raise WireError(f"{path}: no such netlist")
-    lines, inside, ports = [], False, None
-    for raw in path.read_text(errors="replace").splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        lines.append(line)
-    resistors, devices = [], []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WireError(f"{path}: can't read: {error}") from None
+
+    ports, current, resistors, devices = None, None, [], []
+    for number, line in statements(path, text):
+        where = f"{path}, line {number}"
+        words = re.sub(r"\s*=\s*", "=", line).split()
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside, ports = True, words[2:]
+
+        # subcircuits
+        if head == ".subckt":
+            if current is not None:
+                raise WireError(f"{where}: .subckt inside .subckt {current}")
+            if len(words) < 2:
+                raise WireError(f"{where}: .subckt without a name")
+            current = words[1]
+            if current.lower() == cell.lower():
+                if ports is not None:
+                    raise WireError(f"{where}: second .subckt {cell}")
+                ports = words[2:]
             continue
-        if not inside:
+        if head == ".ends":
+            if current is None:
+                raise WireError(f"{where}: .ends without .subckt")
+            if len(words) > 2 or (len(words) == 2 and words[1].lower() != current.lower()):
+                raise WireError(f"{where}: {line!r} does not close .subckt {current}")
+            current = None
             continue
-        if head.startswith(".ends"):
+        if head == ".end" and len(words) == 1:
             break
-        if head.startswith("r"):
-            if len(words) < 4:
-                raise WireError(f"{path}: resistor line {line!r} is short")
-            ohms = value(words[3])
-            if not ohms > 0:
-                raise WireError(f"{path}: resistor {words[0]} of {ohms} ohm")
-            resistors.append((words[1], words[2], ohms))
-        elif head.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(nodes) < 2:
-                raise WireError(f"{path}: device line {line!r} has no model")
-            devices.append((words[0], nodes[-1], nodes[:-1]))
+        if head.startswith("."):
+            raise WireError(f"{where}: can't read {line!r} (only .subckt, .ends and .end)")
+        if head[0] not in "rcx":
+            raise WireError(f"{where}: can't read {line!r} (an extracted ladder holds only R, C and X lines)")
+        if current is None:
+            raise WireError(f"{where}: {words[0]} outside any .subckt")
+        mine = current.lower() == cell.lower()
+
+        # resistors and capacitors
+        if head[0] in "rc":
+            if len(words) != 4 or any("=" in word for word in words[1:3]):
+                raise WireError(f"{where}: {line!r} is not NAME NODE NODE VALUE")
+            amount = value(words[3], where)
+            if head[0] == "r":
+                if not amount > 0:
+                    raise WireError(f"{where}: resistor {words[0]} of {amount} ohm")
+                if mine:
+                    resistors.append((words[1], words[2], amount))
+            continue
+
+        # kit devices
+        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        names, params = words[1:first], words[first:]
+        if any("=" not in word for word in params):
+            raise WireError(f"{where}: {line!r} has a node after its parameters")
+        if not names:
+            raise WireError(f"{where}: {words[0]} calls no device")
+        model, nodes = names[-1].lower(), names[:-1]
+        kind = device_kind(model)
+        if kind is None:
+            raise WireError(f"{where}: {words[0]} calls {names[-1]}, which is not a kit device")
+        if len(nodes) != NODES[kind]:
+            raise WireError(f"{where}: {model} needs {NODES[kind]} nodes, got {len(nodes)}")
+        for param in params:
+            value(param.partition("=")[2], where)
+        if mine:
+            devices.append((words[0], model, nodes))
+
+    if current is not None:
+        raise WireError(f"{path}: .subckt {current} has no .ends")
     if ports is None:
         raise WireError(f"{path}: no subcircuit {cell}")
-    if not inside or not devices:
+    if not devices:
         raise WireError(f"{path}: subcircuit {cell} holds no device")
     return ports, resistors, devices
 
@@ -88,8 +144,9 @@ def resistances(ports, resistors, devices, port, model):
         raise WireError(f"{port} is not a port of the subcircuit")
     wires = [(a, b, ohms) for a, b, ohms in resistors if net_of(a, port) and net_of(b, port)]
     # a MOS's fourth node is its bulk, which carries no channel current
-    terminals = [(name, node) for name, kind, nodes in devices if kind == model
-                 for node in dict.fromkeys(nodes[:3] if len(nodes) == 4 else nodes) if net_of(node, port)]
+    terminals = [(name, node) for name, kind, nodes in devices if kind == model.lower()
+                 for node in dict.fromkeys(nodes[:3] if device_kind(kind) == "mos" else nodes)
+                 if net_of(node, port)]
     if not terminals:
         raise WireError(f"no {model} terminal on net {port}")
 
@@ -175,26 +232,34 @@ def main(argv=None):
                         help="a port and the device model whose terminals on it are measured")
     parser.add_argument("--check", action="store_true", help="repeat the worst terminal of each net in ngspice")
     args = parser.parse_args(argv)
+
+    # nothing is printed until every net is measured
+    lines = []
     try:
         ports, resistors, devices = read(args.netlist, args.cell)
         for item in args.net:
             port, colon, model = item.partition(":")
             if not colon or not port or not model:
                 raise WireError(f"--net {item!r} is not PORT:MODEL")
-            figures = resistances(ports, resistors, devices, port, model)
-            for (name, node), ohms in sorted(figures.items(), key=lambda item: item[1]):
-                print(f"{port} to {name} ({node}): {ohms:.4f} ohm")
-            worst = max(figures.items(), key=lambda item: (item[1], item[0]))
-            label = port.lower()
-            print(f"r_{label}_max_ohm = {worst[1]:.6g}")
-            print(f"r_{label}_min_ohm = {min(figures.values()):.6g}")
-            print(f"r_{label}_mean_ohm = {sum(figures.values()) / len(figures):.6g}")
-            print(f"r_{label}_all_ohm = {parallel(ports, resistors, devices, port, model):.6g}")
-            if args.check:
-                print(f"r_{label}_max_spice_ohm = {spice_check(args.netlist, args.cell, port, worst[0][1]):.6g}")
+            try:
+                figures = resistances(ports, resistors, devices, port, model)
+                for (name, node), ohms in sorted(figures.items(), key=lambda item: item[1]):
+                    lines.append(f"{port} to {name} ({node}): {ohms:.4f} ohm")
+                worst = max(figures.items(), key=lambda item: (item[1], item[0]))
+                label = port.lower()
+                lines.append(f"r_{label}_max_ohm = {worst[1]:.6g}")
+                lines.append(f"r_{label}_min_ohm = {min(figures.values()):.6g}")
+                lines.append(f"r_{label}_mean_ohm = {sum(figures.values()) / len(figures):.6g}")
+                lines.append(f"r_{label}_all_ohm = {parallel(ports, resistors, devices, port, model):.6g}")
+                if args.check:
+                    lines.append(f"r_{label}_max_spice_ohm = "
+                                 f"{spice_check(args.netlist, args.cell, port, worst[0][1]):.6g}")
+            except WireError as error:
+                raise WireError(f"{args.netlist}, cell {args.cell}: {error}") from None
     except WireError as error:
         print(f"wireres: {error}", file=sys.stderr)
         return 2
+    print("\n".join(lines))
     return 0
 
 

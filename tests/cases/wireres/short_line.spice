@@ -1,5 +1,5 @@
 * wire resistance case: a resistor line with no value
 .subckt ladder OUT G VSS
 R1 OUT OUT__a
-Xfinger1 OUT__a G VSS VSS nfet w=1u l=0.13u
+Xfinger1 OUT__a G VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends

@@ -1,0 +1,9 @@
+* wire resistance case: the subcircuit is given twice
+.subckt ladder OUT G VSS
+R1 OUT OUT__a 1
+Xfinger1 OUT__a G VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt ladder OUT G VSS
+R1 OUT OUT__a 2
+Xfinger1 OUT__a G VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
