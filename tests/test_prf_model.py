@@ -153,8 +153,25 @@ def test_garbled_number_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[50] = lines[50].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ModelError, match="garbled"):
+    with pytest.raises(ModelError, match="m0_dc.txt:51: .* is not a row of numbers"):
         prf_model.read_sweep(tmp_path)
+
+
+@pytest.mark.parametrize("name, line, says", [
+    ("m0_dc.txt", "# 0 0 0 0", "m0_dc.txt:41: '# 0 0 0 0' is not a row"),
+    ("m0_dc.txt", "", "m0_dc.txt:41: blank line"),
+    ("m0_cap.txt", "# 0.4 0 1e-14", "m0_cap.txt:40: '# 0.4 0 1e-14' is not a row"),
+    ("m0_cap.txt", "", "m0_cap.txt:40: blank line"),
+    ("m0_cap.txt", "0.4 0", "not rows of source voltage, gate voltage and capacitance"),
+])
+def test_line_that_is_not_a_row_fails(tmp_path, name, line, says):
+    path = fixture_copy(tmp_path) / name
+    lines = path.read_text().splitlines()
+    lines.insert(39 if name == "m0_cap.txt" else 40, line)
+    path.write_text("\n".join(lines) + "\n")
+    reader = prf_model.read_sweep if name == "m0_dc.txt" else prf_model.read_m0_capacitance
+    with pytest.raises(ModelError, match=says):
+        reader(tmp_path)
 
 
 def test_wrong_columns_fail(tmp_path):
