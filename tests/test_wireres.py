@@ -168,3 +168,22 @@ def test_bad_arguments_fail(netlist, cell, nets, words, capsys):
     code, lines, error = run(capsys, netlist, *nets, cell=cell)
     assert code == 2 and words in error
     assert lines == []
+
+
+# the ngspice repeat of --check
+@pytest.mark.parametrize("outcome, words", [
+    (OSError("no ngspice"), "ngspice did not run"),
+    (wireres.subprocess.TimeoutExpired("ngspice", 120), "ngspice did not run"),
+    (wireres.subprocess.CompletedProcess([], 1, "", "error"), "no voltage"),
+    (wireres.subprocess.CompletedProcess([], 0, "v(out__b) = \n", ""), "no voltage"),
+    (wireres.subprocess.CompletedProcess([], 0, "v(out__b) = 1x\n", ""), "'1x' is not a number"),
+])
+def test_check_that_cannot_run_fails(outcome, words, capsys, monkeypatch):
+    def fake(*args, **kwargs):
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+    monkeypatch.setattr(wireres.subprocess, "run", fake)
+    code, lines, error = run(capsys, "ladder", check=True)
+    assert code != 0 and words in error
+    assert lines == []
