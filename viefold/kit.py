@@ -45,7 +45,11 @@ class Kit:
         return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
 
     def on_grid(self, value):
-        return abs(self.snap(value) - value) < 1e-9
+        # infinite, NaN and huge values have no grid point
+        try:
+            return abs(self.snap(value) - value) < 1e-9
+        except (OverflowError, ValueError):
+            return False
 
 
 def load(name):

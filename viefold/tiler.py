@@ -1,5 +1,6 @@
 """Placement descriptions to placed blocks: every record with its position, pins and nets."""
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -16,6 +17,10 @@ ENTRY_KEYS = {"name", "primitive", "nets", "orientation"}
 ROW_KEYS = {"entries", "flip", "rails"}
 # tracks a channel may hold unless the block says otherwise
 TRACKS = 16
+# 64 narrow tracks make a channel 28 um tall, and a row that needs more is better split
+TRACKS_MAX = 64
+# wider Metal1 to Metal3 lines need the kit's wide-metal space (M1.f, Mn.f), which the router does not keep
+WIDTH_MAX = 10.0
 
 
 @dataclass(frozen=True)
@@ -154,8 +159,12 @@ def read(name, block):
     for net, width in widths.items():
         if net not in known:
             raise BuildError(f"{name}: width given for unknown net {net!r}")
-        if isinstance(width, bool) or not isinstance(width, (int, float)) or not width == width:
-            raise BuildError(f"{name}: net {net}: width must be a number in um, not {width!r}")
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or (
+                isinstance(width, float) and not math.isfinite(width)):
+            raise BuildError(f"{name}: net {net}: width must be a finite number in um, not {width!r}")
+        if width > WIDTH_MAX + 1e-9:
+            raise BuildError(f"{name}: net {net}: width {width} um is above the router's largest of {WIDTH_MAX:g} um, "
+                             "past which the kit's wide-metal space applies")
         if width < least - 1e-9:
             raise BuildError(f"{name}: net {net}: width {width} um is below the kit's minimum of {least} um "
                              "for its Metal2 and Metal3 wires")
@@ -164,6 +173,8 @@ def read(name, block):
     capacity = block.get("tracks", TRACKS)
     if isinstance(capacity, bool) or not isinstance(capacity, int) or capacity < 1:
         raise BuildError(f"{name}: tracks must be a whole number of at least 1, not {capacity!r}")
+    if capacity > TRACKS_MAX:
+        raise BuildError(f"{name}: tracks = {capacity} is above the largest of {TRACKS_MAX} a channel accepts")
     labels = block.get("labels", [])
     if not isinstance(labels, (list, tuple)):
         raise BuildError(f"{name}: labels must be a list of inner nets")
@@ -171,7 +182,7 @@ def read(name, block):
         if net not in inner:
             raise BuildError(f"{name}: label {net!r} is not an inner net of the block")
     unique(name, "label", labels)
-    return kit, tuple(ports), read_rows, dict(widths), capacity, tuple(labels)
+    return kit, tuple(ports), tuple(inner), read_rows, dict(widths), capacity, tuple(labels)
 
 
 # layer extents of a record, for neighbour spacing
@@ -221,7 +232,7 @@ def neighbour_offset(kit, left, right, right_box):
 
 def tile(name, block):
     """Place the rows, join their supplies with rails and route every other net between entries."""
-    kit, ports, rows_read, widths, capacity, labels = read(name, block)
+    kit, ports, inner, rows_read, widths, capacity, labels = read(name, block)
     router = Router(name, kit, ports, widths, capacity)
 
     # place entries in each row's own frame, bottoms at zero
@@ -258,6 +269,12 @@ def tile(name, block):
     unused = [port for port in ports if port not in terminals]
     if unused:
         raise BuildError(f"{name}: ports {', '.join(unused)} reach no entry")
+    for net in labels:
+        if net not in terminals:
+            raise BuildError(f"{name}: label {net!r} names net {net!r}, which reaches no entry")
+    for net in inner:
+        if net not in terminals:
+            raise BuildError(f"{name}: net {net!r} reaches no entry")
     for net, found in terminals.items():
         if len(found) == 1 and net not in ports:
             raise BuildError(f"{name}: net {net!r} has only one terminal ({found[0][1]} {found[0][2]}) and is not a port")

@@ -6,7 +6,8 @@ from functools import cached_property
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import BuildError, FlatCell, Painter, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import (ARRAY_MAX, FINGERS_MAX, MIM_AREA_MAX, BuildError, FlatCell, Painter, count, fmt,
+                                       length, orientation, spread, um)
 from viefold.primitives.mos import MosFingers, access_pad, box, geometry
 
 EPSILON_0 = 8.8541878128e-12  # F/m
@@ -41,9 +42,13 @@ class MosCapArray:
                    nets=tuple(nets[role] for role in cls.ROLES), orientation=entry.get("orientation", "R0"))
 
     def __post_init__(self):
-        count("rows", self.rows)
-        count("columns", self.columns)
+        count("rows", self.rows, ARRAY_MAX)
+        count("columns", self.columns, ARRAY_MAX)
         self.unit
+        gates = self.rows * self.columns * self.fingers
+        if gates > FINGERS_MAX:
+            raise BuildError(f"{self.rows} x {self.columns} units of {self.fingers} fingers make {gates} gates, "
+                             f"above the largest of {FINGERS_MAX} that an array accepts")
         if len(self.nets) != len(self.ROLES):
             raise BuildError(f"nets must name {', '.join(self.ROLES)}")
         orientation(self.orientation)
@@ -183,8 +188,8 @@ class MimCapArray(FlatCell):
 
     def __post_init__(self):
         rule = self.kit.rule
-        count("rows", self.rows)
-        count("columns", self.columns)
+        count("rows", self.rows, ARRAY_MAX)
+        count("columns", self.columns, ARRAY_MAX)
         length(self.kit, "w", self.w)
         length(self.kit, "l", self.l)
         for side in ("w", "l"):
@@ -198,6 +203,10 @@ class MimCapArray(FlatCell):
         if area > rule("Mim.g") + 1e-9:
             raise BuildError(f"a {self.w} x {self.l} um unit ({area:g} um2) is above the kit's largest MIM "
                              f"of {rule('Mim.g')} um2 (Mim.g)")
+        total = self.rows * self.columns * area
+        if total > MIM_AREA_MAX + 1e-6:
+            raise BuildError(f"{self.rows} x {self.columns} units of {area:g} um2 make {total:g} um2 of MIM, "
+                             f"above the largest of {MIM_AREA_MAX:g} um2 that an array accepts")
         device_data(self.kit, self.MODEL)
         if len(self.nets) != len(self.ROLES):
             raise BuildError(f"nets must name {', '.join(self.ROLES)}")

@@ -9,6 +9,21 @@ class BuildError(ValueError):
     pass
 
 
+# size ceilings of every record
+# a finger is contacted at its gate bar only, so a wider one adds gate resistance instead of drive
+FINGER_W_MAX = 50.0
+# the kit's own MOS PCells stop at this gate length (nmos_maxL and pmos_maxL)
+GATE_L_MAX = 10.0
+# 1000 fingers at the least pitch make a device 0.5 mm long, and a longer one belongs in several entries
+FINGERS_MAX = 1000
+# rows and columns of an array, and segments of a resistor
+ARRAY_MAX = 64
+# MIM of one array, in um2: about 150 pF, and its cuts already take a second or more to draw
+MIM_AREA_MAX = 100000.0
+# any other drawn size, in um: the kit's rppd, cmim and antenna-diode PCells stop at 1 mm
+LENGTH_MAX = 1000.0
+
+
 ORIENTATIONS = {
     "R0": db.DTrans.R0,
     "R180": db.DTrans.R180,
@@ -25,18 +40,23 @@ def um(value):
     return f"{value:g}u"
 
 
-def count(name, value):
+def count(name, value, most):
     # bool is an int in Python, and True would read as one finger
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise BuildError(f"{name} must be a whole number of at least 1, not {value!r}")
+    if value > most:
+        raise BuildError(f"{name} = {value} is above the largest of {most} that a record accepts")
     return value
 
 
-def length(kit, name, value):
+def length(kit, name, value, most=LENGTH_MAX):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise BuildError(f"{name} must be a number in um, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise BuildError(f"{name} must be a positive size in um, not {value!r}")
+    # a huge int has no float, so only a float can be infinite
+    if isinstance(value, float) and not math.isfinite(value) or value <= 0:
+        raise BuildError(f"{name} must be a positive, finite size in um, not {value!r}")
+    if value > most + 1e-9:
+        raise BuildError(f"{name} = {value} um is above the largest of {most:g} um that a record accepts")
     if not kit.on_grid(value):
         raise BuildError(f"{name} = {value} um is off the {kit.grid} um grid")
     return value

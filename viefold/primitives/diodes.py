@@ -7,7 +7,8 @@ from functools import cached_property
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import BuildError, FlatCell, PlacedCell, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import (FINGERS_MAX, BuildError, FlatCell, PlacedCell, count, fmt, length, orientation,
+                                       spread, um)
 from viefold.primitives.mos import box
 
 RING_KINDS = ("ptap", "ntap")
@@ -209,7 +210,7 @@ class DiodeArray(PlacedCell):
             raise BuildError(f"unknown diode kind {self.kind!r}; use one of {', '.join(DIODE_KINDS)}")
         if self.kind not in self.kit.passives:
             raise BuildError(f"kit {self.kit.name} gives no {self.kind} diode")
-        count("fingers", self.fingers)
+        count("fingers", self.fingers, FINGERS_MAX)
         length(self.kit, "w", self.w)
         length(self.kit, "l", self.l)
         for side in ("w", "l"):

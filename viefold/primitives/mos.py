@@ -8,7 +8,8 @@ from types import SimpleNamespace
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import ORIENTATIONS, BuildError, FlatCell, PlacedCell, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import (FINGER_W_MAX, FINGERS_MAX, GATE_L_MAX, ORIENTATIONS, BuildError, FlatCell,
+                                       PlacedCell, count, fmt, length, orientation, spread, um)
 
 
 @lru_cache(maxsize=None)
@@ -67,9 +68,9 @@ class MosFingers(FlatCell):
         if not isinstance(self.kind, str) or self.kind not in self.kit.mos:
             raise BuildError(f"unknown MOS kind {self.kind!r}; use one of {', '.join(self.kit.mos)}")
         limits = self.kit.mos[self.kind]
-        count("fingers", self.fingers)
-        length(self.kit, "w", self.w)
-        length(self.kit, "l", self.l)
+        count("fingers", self.fingers, FINGERS_MAX)
+        length(self.kit, "w", self.w, FINGER_W_MAX)
+        length(self.kit, "l", self.l, GATE_L_MAX)
         if self.w < limits["w_min"]:
             raise BuildError(f"w = {self.w} um is below the kit's minimum of {limits['w_min']} um for {limits['model']}")
         if self.l < limits["l_min"]:

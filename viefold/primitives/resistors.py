@@ -6,7 +6,7 @@ from functools import cached_property
 import klayout.db as db
 
 from viefold.kit import Kit
-from viefold.primitives.common import BuildError, FlatCell, count, fmt, length, orientation, spread, um
+from viefold.primitives.common import ARRAY_MAX, BuildError, FlatCell, count, fmt, length, orientation, spread, um
 
 
 @dataclass(frozen=True)
@@ -32,7 +32,7 @@ class Resistor(FlatCell):
     def __post_init__(self):
         if self.DEVICE not in getattr(self.kit, "passives", {}):
             raise BuildError(f"kit {self.kit.name} gives no {self.DEVICE} resistor")
-        count("segments", self.segments)
+        count("segments", self.segments, ARRAY_MAX)
         length(self.kit, "w", self.w)
         length(self.kit, "l", self.l)
         if self.w < self.kit.rule("Rppd.a"):

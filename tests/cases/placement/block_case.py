@@ -1,0 +1,8 @@
+# Refused placement description: two block names that differ only in case
+
+GOOD = {"name": "mos", "primitive": "MosFingers", "kind": "nmos", "fingers": 2, "w": 1.0, "l": 0.13, "nets": {"D": "D", "G": "G", "S": "S", "B": "B"}}
+
+BLOCKS = {
+    "good": {"kit": "ihp-sg13g2", "ports": ["D", "G", "S", "B"], "rows": [[GOOD]]},
+    "Good": {"kit": "ihp-sg13g2", "ports": ["D", "G", "S", "B"], "rows": [[dict(GOOD, w=2.0)]]},
+}

@@ -1,0 +1,9 @@
+# Refused placement description: one that is interrupted after it has defined its blocks
+
+GOOD = {"name": "mos", "primitive": "MosFingers", "kind": "nmos", "fingers": 2, "w": 1.0, "l": 0.13, "nets": {"D": "D", "G": "G", "S": "S", "B": "B"}}
+
+BLOCKS = {
+    "good": {"kit": "ihp-sg13g2", "ports": ["D", "G", "S", "B"], "rows": [[GOOD]]},
+}
+
+raise KeyboardInterrupt

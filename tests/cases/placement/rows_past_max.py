@@ -1,0 +1,9 @@
+# Refused placement description: a MOS capacitor array one row past the largest
+
+GOOD = {"name": "mos", "primitive": "MosFingers", "kind": "nmos", "fingers": 2, "w": 1.0, "l": 0.13, "nets": {"D": "D", "G": "G", "S": "S", "B": "B"}}
+MOSCAP = {"name": "cap", "primitive": "MosCapArray", "rows": 2, "columns": 2, "fingers": 2, "w": 1.0, "l": 1.0, "nets": {"G": "G", "B": "B"}}
+
+BLOCKS = {
+    "good": {"kit": "ihp-sg13g2", "ports": ["D", "G", "S", "B"], "rows": [[GOOD]]},
+    "bad": {"kit": "ihp-sg13g2", "ports": ["G", "B"], "rows": [[dict(MOSCAP, rows=65, fingers=1)]]},
+}

@@ -11,7 +11,7 @@ The build runs in two passes so that a bad description leaves nothing behind.
 
 The LEF abstract is a `CLASS BLOCK` macro of the outline's size. Each port's pin lists every terminal box of its net, on that terminal's metal, and every other piece of metal is an obstruction on its layer. Ports whose names start with VDD or VCC are `USE POWER`, those starting with VSS or GND are `USE GROUND`, and the rest are signals.
 
-Each view is written to a `.part` file first and renamed once it is complete. A block that is refused also loses any views left from an earlier build, so a stale GDS is never signed off by mistake.
+The views of all blocks are first written into a temporary folder next to `--out` (on the same file system), and each one is moved into place only after every block has been drawn, netlisted and abstracted. If anything fails, including an interrupt, the temporary folder is removed and no new view appears. A block that is refused, while it is placed or while its views are written, also loses any views left from an earlier build, so a stale GDS is never signed off by mistake. The views of the other blocks stay as they were. A refusal of the description as a whole (no `BLOCKS`, a call to `sys.exit`, two block names that differ only in case, an `--out` that is a file) touches no view at all. Note that the final moves are one rename for each view, so an interrupt in the middle of them can still leave a mix of old and new views.
 
 ## Records and kits
 
@@ -38,16 +38,35 @@ The finger layout is derived from the rules. For example the source/drain length
 
 ## What the build refuses
 
-Each of these stops the build with a message that names the block and the entry, and nothing is written for any block. The inputs are in `tests/cases/placement/`, one file each.
+Each of these stops the build with exit code 1 and a message that names the block and the entry (or the description, or `--out`), and nothing is written for any block. The inputs are in `tests/cases/placement/`, one file each.
 
 | Input | Example |
 |---|---|
 | entry names | two entries with one name, an entry with no name, `"my mos"` |
 | net and port names | `"G=1"`, a space, a port listed twice, two names that differ only in case (SPICE ignores case) |
+| unused nets | an inner net or a label that no entry uses (`nets=["X"], labels=["X"]`) |
 | structure | `rows = [[]]`, no rows, an unknown key in a block or an entry, no `BLOCKS` |
-| sizes | a string, NaN, a negative number, fingers given as `True`, a value off the 5 nm grid |
-| limits | L of 0.125 µm (the kit's minimum is 0.13 µm), W of 0.295 µm (a contact needs 0.30 µm) |
-| block names | `"../x"`, a name equal to the cell name of one of its own primitives |
+| sizes | a string, NaN, an infinite or negative number, fingers given as `True`, a value off the 5 nm grid |
+| limits | L of 0.125 µm (the kit's minimum is 0.13 µm), W of 0.295 µm (a contact needs 0.30 µm), any size past its ceiling below |
+| block names | `"../x"`, a name equal to the cell name of one of its own primitives, two names that differ only in case |
+| the description | a call to `sys.exit`, an interrupt or any other exception while it runs |
+| `--out` | an existing file, or a path below one |
+
+Every size has a ceiling, so that no single entry can keep the build busy for minutes. The values are the project's, chosen for this kit and the emitter, and each record and the tiler check them before anything is drawn.
+
+| Size | Largest | Reason |
+|---|---|---|
+| MOS finger width w | 50 µm | a finger is contacted at its gate bar only, so a wider finger adds gate resistance rather than drive |
+| MOS gate length l | 10 µm | the kit's own MOS PCells stop there (`nmos_maxL`, `pmos_maxL`) |
+| fingers of one MOS or diode array | 1000 | even at the least pitch such a device is 0.5 mm long, and a longer one belongs in several entries |
+| gates of a MOS capacitor array (rows × columns × fingers) | 1000 | as for the fingers of one device |
+| rows and columns of an array, segments of a resistor | 64 | eight times the emitter's largest array (8 × 8), and more than its longest resistor (40 segments) |
+| MIM area of one array | 100 000 µm² (about 150 pF) | its Vmim cuts already take a second or more to draw |
+| every other drawn size (resistor w and l, MIM w and l, diode w and l with their rings, ring width and height) | 1000 µm | the kit's rppd, cmim and antenna-diode PCells stop at 1 mm |
+| net width (`widths`) | 10 µm | a wider Metal1 to Metal3 line needs the kit's wide-metal space (M1.f, Mn.f, 0.6 µm), which the router does not keep |
+| tracks of a channel (`tracks`) | 64 | 64 narrow tracks make a channel 28 µm tall, and a row that needs more is better split |
+
+A ring's pitch keeps its own limit of 0.54 µm (see the note "ESD parts"). The description `tests/cases/placement/good.py` holds a block at each ceiling, and `build/venv/bin/python -m viefold.build tests/cases/placement/good.py --out /tmp/limits` built all of them in 3.8 s on one core on 2026-12-23. The tests refuse one grid step or one count past each ceiling.
 
 The router's own refusals are listed in the note "Rows and the router".
 
