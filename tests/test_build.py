@@ -120,6 +120,14 @@ def test_tracks_just_met_build():
     assert tile("tracks", build.load(CASES / "good.py")["tracks"]).name == "tracks"
 
 
+@pytest.mark.parametrize("names", [("good", "GOOD"), ("GOOD", "good")])
+def test_block_names_that_differ_in_case_are_refused_in_either_order(names, tmp_path):
+    block = build.load(CASES / "good.py")["good"]
+    with pytest.raises(BuildError, match=f"blocks '{names[0]}' and '{names[1]}' differ only in case"):
+        build.build({name: block for name in names}, tmp_path, [names[1]])
+    assert views(tmp_path) == []
+
+
 def test_missing_description_fails(tmp_path, capsys):
     assert build.main([str(tmp_path / "absent.py"), "--out", str(tmp_path)]) == 1
     assert "no such placement description" in capsys.readouterr().err
