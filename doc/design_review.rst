@@ -13,7 +13,9 @@ DR-15 and DR-16 from a review of a proposed oscillator change (M0's well on
 node 4), which the plan then turned down, and DR-17 and DR-18 from the
 reviews of the landed oscillator and of CI's cost. LO-1 to LO-6 are the
 project's own labels for five more findings of the review of the landed
-oscillator and one that its stop bench turned up.
+oscillator and one that its stop bench turned up, and LO-7 to LO-11 for what a
+probe of the build with bad descriptions and a reading of the project's own
+checks found.
 
 So far the library, its first cells and the oscillator exist. The inverter
 cells, the MOS and MIM capacitor arrays (with two C1 candidates), the rppd
@@ -271,6 +273,54 @@ part stands in signoff/pending.
        inverter 3, or a faster node-3 rise) changes the architecture and needs its review.
      - tuning_stop_swing, missed at tt, slow_cold and fast_hot and listed in
        signoff/pending
+   * - LO-7
+     - medium
+     - A description with a label or inner net that no entry uses ended in a KeyError
+       after 90 views of the good blocks were written. An infinite size, ``w=1e7``, a
+       description calling ``sys.exit``, two block names differing only in case and an
+       ``--out`` naming a file each ended in a traceback, a run of minutes or a silent
+       exit 0.
+     - The tiler refuses a label or inner net without a terminal, sizes have stated upper
+       bounds, and the build writes into a temporary folder that is moved into place only
+       when every block succeeded.
+     - tests/test_build.py, each input a case in tests/cases/placement
+   * - LO-8
+     - medium
+     - Five readers parsed SPICE numbers in their own ways. One read ``1um`` as 1e-6 where
+       another refused it, and the wire-resistance reader took ``1mil`` as 1e-3.
+     - One value reader, viefold/spice.py, reads a number with one scale and one unit as
+       ngspice does and refuses the rest (``2uu``, ``1x``). The clamp hand check reads its
+       netlist through the netlist comparer's KLayout reader. KLayout's own values are not
+       used, since it takes ``1mil`` as 1e-3.
+     - tests/test_spice.py and each reader's tests
+   * - LO-9
+     - high
+     - The clamp hand check dropped a finger with drain and source swapped (25 µm of
+       50 µm), and skipped a garbled line or a misspelt model. The wire-resistance reader
+       passed a garbled line, an ``M2`` line and a missing ``.ends``. The tuning reader
+       dropped any line starting with ``*``, so a commented data row or an ``*** ERROR``
+       line passed.
+     - Each reader accepts only the lines its tool writes and refuses the rest with file
+       and line. A clamp finger may have either end on the supply.
+     - tests/test_clamp_hand.py, tests/test_wireres.py, tests/test_tuning.py and
+       tests/test_prf_model.py
+   * - LO-10
+     - medium
+     - Changing the tuning levels (REGEN_LOW, REGEN_HIGH, NODE4_RISE, MID), the rise
+       counts, the worst-terminal sort of the wire-resistance check, or the prf_model fit
+       minimums left every test passing.
+     - Cases just inside and just past each of them, and the worst terminal sorting first
+       as well as last, in both orders.
+     - the same test files
+   * - LO-11
+     - high
+     - A GDS with no ring at all gave ``open_count = 0``, so the guard_rings row would pass
+       if the rings were never drawn.
+     - Each record states how many tap rings it draws, and the ring check, given the
+       placement description, counts every missing or extra closed ring in
+       ``open_count``.
+     - tests/test_ringcheck.py and ``make check-rings`` (7 of 7 rings over the 30 GDS).
+       The guard_rings row itself waits for the emitter top
 
 Later changes to the architecture go through the same review, and their
 failing cases are added to this table.

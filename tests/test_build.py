@@ -40,6 +40,8 @@ REFUSED = {
     "fingers_true": ["fingers must be a whole number", "True"],
     "block_path": ["'../x' is not a name"],
     "block_is_cell": ["mosn_f2_w1_l0p13", "cell name of one of its primitives"],
+    "block_is_cell_case": ["MOSN_F2_W1_L0P13", "cell name of one of its primitives"],
+    "block_is_other_cell": ["Mosn_f2_w1_l0p13: the block name is also the cell name of a primitive in block good"],
     "unknown_key": ["unknown keys finger"],
     "length_below_min": ["l = 0.125 um is below the kit's minimum of 0.13 um"],
     "width_no_contact": ["w = 0.295 um has no room for a source/drain contact"],
@@ -459,3 +461,11 @@ def test_rule_values_match_the_kit_deck():
             assert stated, f"{name} is in neither of the kit's rule files"
             assert float(stated.group(1)) == pytest.approx(value), name
     assert values["grid"] == pytest.approx(sg13g2.grid)
+
+
+def test_block_named_as_another_blocks_cell_in_either_order(tmp_path):
+    blocks = build.load(CASES / "block_is_other_cell.py")
+    for order in (list(blocks), list(blocks)[::-1]):
+        with pytest.raises(BuildError, match="Mosn_f2_w1_l0p13: the block name is also the cell name"):
+            build.build({name: blocks[name] for name in order}, tmp_path / "out")
+        assert views(tmp_path) == []

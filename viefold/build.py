@@ -139,6 +139,16 @@ def build(blocks, out, names=None):
             errors.append(str(error))
             # stale views of a refused block must not outlive it
             forget(out, name)
+    # a block named as another block's primitive cell clashes with it in one netlist
+    cells = {}
+    for block in placed:
+        for cell in block.cell_names():
+            cells.setdefault(cell.upper(), block.name)
+    for block in placed:
+        owner = cells.get(block.name.upper())
+        if owner is not None:
+            errors.append(f"{block.name}: the block name is also the cell name of a primitive in block {owner}")
+            forget(out, block.name)
     if errors:
         raise BuildError("\n".join(errors))
     return write_all(placed, out)

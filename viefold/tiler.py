@@ -418,7 +418,7 @@ def tile(name, block):
     placed = PlacedBlock(name, kit, ports, tuple(placements),
                          {net: tuple(users) for net, users in nets.items()},
                          {net: tuple(boxes) for net, boxes in pins.items()}, outline, tuple(wires), labels)
-    if name in placed.cell_names():
+    if name.upper() in {cell.upper() for cell in placed.cell_names()}:
         raise BuildError(f"{name}: the block name is also the cell name of one of its primitives")
     return placed
 
