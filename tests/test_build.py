@@ -469,3 +469,22 @@ def test_block_named_as_another_blocks_cell_in_either_order(tmp_path):
         with pytest.raises(BuildError, match="Mosn_f2_w1_l0p13: the block name is also the cell name"):
             build.build({name: blocks[name] for name in order}, tmp_path / "out")
         assert views(tmp_path) == []
+
+
+@pytest.mark.xfail(strict=True, reason="the views are moved in one rename a file, so an interrupt between two "
+                                       "renames leaves part of the build in place")
+def test_interrupt_while_moving_views_in_leaves_all_or_nothing(tmp_path, monkeypatch):
+    moved = []
+    real = os.replace
+
+    def replace(source, target):
+        if moved:
+            raise KeyboardInterrupt
+        moved.append(target)
+        real(source, target)
+
+    monkeypatch.setattr(build.os, "replace", replace)
+    with pytest.raises(KeyboardInterrupt):
+        build.main([str(CASES / "good.py"), "--out", str(tmp_path / "out")])
+    assert views(tmp_path / "out") in ([], ["good.gds", "good.lef", "good.spice", "narrow.gds", "narrow.lef",
+                                            "narrow.spice"])

@@ -4,6 +4,7 @@ These test cases fail today and stay in the suite, marked `xfail(strict=True)`, 
 
 | Test | What it shows | Why it is open |
 |---|---|---|
+| `tests/test_build.py::test_interrupt_while_moving_views_in_leaves_all_or_nothing` | an interrupt between two of the renames that move a finished build into `--out` leaves one view in place | each view is moved by its own rename. Every block is drawn, netlisted and written before the first rename, so only an interrupt or a kill in that last step can split a build |
 | `tests/test_netcompare.py::test_wrong_finger_count_fails` | a reference with `ng=1` where the netlister writes two fingers still matches | KLayout's MOS4 device has no finger parameter, and parallel fingers are folded into W before the comparison. The sign-off's LVS folds them the same way, so only pre-layout simulation sees a wrong `ng` |
 | `tests/test_ringcheck.py::test_ring_cut_at_every_corner_fails` | a ring whose four corners are cut away passes | the four sides are plain rectangles, which the check reads as body taps |
 | `tests/test_ringcheck.py::test_ring_without_psd_fails` | a ptap ring drawn with no pSD at all passes | without pSD the Activ reads as an n+ diode, not a tap, so it is never judged |
