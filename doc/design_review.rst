@@ -316,8 +316,8 @@ part stands in signoff/pending.
      - high
      - A GDS with no ring at all gave ``open_count = 0``, so the guard_rings row would pass
        if the rings were never drawn.
-     - Each record states how many tap rings it draws, and the ring check, given the
-       placement description, counts every missing or extra closed ring in
+     - Each record states how many ptap and ntap rings it draws, and the ring check, given
+       the placement description, counts every missing or extra closed ring of each kind in
        ``open_count``.
      - tests/test_ringcheck.py and ``make check-rings`` (7 of 7 rings over the 30 GDS).
        The guard_rings row itself waits for the emitter top

@@ -10,7 +10,7 @@ import pytest
 
 from viefold import build, kit as kits, ringcheck
 from viefold.primitives import DiodeArray, GuardRing
-from viefold.primitives.common import PlacedCell
+from viefold.primitives.common import PlacedCell, add_rings
 from viefold.tiler import tile
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -501,11 +501,13 @@ def test_l_shaped_ring_fails(tmp_path, capsys):
 # the ring count
 def test_records_give_their_ring_counts():
     blocks = build.load(RINGS)
-    assert {name: sum(placement.record.tap_rings() for placement in tile(name, block).placements)
-            for name, block in blocks.items()} == {"none": 0, "one": 1, "two": 2}
-    assert GuardRing(KIT, "ntap", 5.0, 3.0, 0.5, nets=("VCC",)).tap_rings() == 1
-    assert DiodeArray(KIT, "dantenna", 2, 1.0, 6.3, 0.5, nets=("PAD", "VSS", "VSS")).tap_rings() == 1
-    assert DiodeArray(KIT, "dpantenna", 2, 1.0, 6.3, 0.5, nets=("PAD", "VCC", "VSS")).tap_rings() == 2
+    assert {name: add_rings(placement.record.tap_rings() for placement in tile(name, block).placements)
+            for name, block in blocks.items()} == {"none": {}, "one": {"ptap": 1}, "two": {"ptap": 2},
+                                                   "ntap": {"ntap": 1}}
+    assert GuardRing(KIT, "ntap", 5.0, 3.0, 0.5, nets=("VCC",)).tap_rings() == {"ntap": 1}
+    assert DiodeArray(KIT, "dantenna", 2, 1.0, 6.3, 0.5, nets=("PAD", "VSS", "VSS")).tap_rings() == {"ptap": 1}
+    assert DiodeArray(KIT, "dpantenna", 2, 1.0, 6.3, 0.5, nets=("PAD", "VCC", "VSS")).tap_rings() == {"ntap": 1,
+                                                                                                       "ptap": 1}
 
 
 def test_placed_cell_counts_every_placement():
@@ -514,7 +516,7 @@ def test_placed_cell_counts_every_placement():
     class Twice(PlacedCell):
         plan = ([(guard, db.DCplxTrans()), (guard, db.DCplxTrans(db.DVector(20.0, 0.0)))], [], {})
 
-    assert Twice().tap_rings() == 2
+    assert Twice().tap_rings() == {"ptap": 2}
 
 
 @pytest.mark.parametrize("block, drawings, found", [
@@ -532,7 +534,7 @@ def test_count_just_met_passes(block, drawings, found, tmp_path, capsys):
 def test_no_ring_when_one_is_expected_fails(tmp_path, capsys):
     values, lines = count(tmp_path, capsys, "one", body_tap)
     assert values == {"expected_count": 1, "closed_count": 0, "open_count": 1}
-    assert lines[0].endswith("one.gds: block one: 0 closed rings found, the records hold 1")
+    assert lines[0].endswith("one.gds: block one: 0 closed ptap rings found, the records hold 1")
 
 
 def test_empty_top_cell_when_one_is_expected_fails(tmp_path, capsys):
@@ -544,7 +546,7 @@ def test_empty_top_cell_when_one_is_expected_fails(tmp_path, capsys):
 def test_one_of_two_rings_fails(drawn, tmp_path, capsys):
     values, lines = count(tmp_path, capsys, "two", ring if drawn == "left" else second)
     assert values == {"expected_count": 2, "closed_count": 1, "open_count": 1}
-    assert lines[0].endswith("block two: 1 closed ring found, the records hold 2")
+    assert lines[0].endswith("block two: 1 closed ptap ring found, the records hold 2")
 
 
 # A closed loop that the records do not hold fails too: either a record's count is wrong or taps
@@ -555,15 +557,25 @@ def test_more_rings_than_the_records_hold_fails(block, drawings, expected, tmp_p
     values, lines = count(tmp_path, capsys, block, *drawings)
     closed = expected + 1
     assert values == {"expected_count": expected, "closed_count": closed, "open_count": 1}
-    assert lines[0].endswith(f"block {block}: {closed} closed ring{'s' if closed > 1 else ''} found, "
+    assert lines[0].endswith(f"block {block}: {closed} closed ptap ring{'s' if closed > 1 else ''} found, "
                              f"the records hold {expected}")
+
+
+@pytest.mark.parametrize("block, kind", [("one", "ntap"), ("ntap", "ptap")], ids=["ntap_for_ptap", "ptap_for_ntap"])
+def test_ring_of_the_wrong_kind_fails(block, kind, tmp_path, capsys):
+    values, lines = count(tmp_path, capsys, block, lambda cell: ring(cell, kind=kind))
+    assert values == {"expected_count": 1, "closed_count": 1, "open_count": 2}
+    other = "ptap" if kind == "ntap" else "ntap"
+    assert sorted(line.split(": ", 1)[1] for line in lines[:2]) == sorted([
+        f"block {block}: 1 closed {kind} ring found, the records hold 0",
+        f"block {block}: 0 closed {other} rings found, the records hold 1"])
 
 
 def test_open_ring_counts_once(tmp_path, capsys):
     values, lines = count(tmp_path, capsys, "one", lambda cell: ring(cell, cut_away=[box(2.8, -0.1, 3.2, 0.5)]))
     assert values == {"expected_count": 1, "closed_count": 0, "open_count": 1}
     assert "not a closed loop of Activ (open ring)" in lines[0]
-    assert lines[1].endswith("block one: 0 closed rings found, the records hold 1")
+    assert lines[1].endswith("block one: 0 closed ptap rings found, the records hold 1")
 
 
 def test_bad_closed_ring_counts_once(tmp_path, capsys):

@@ -6,9 +6,10 @@ rectangle is a body tap. Any other tap is a ring, and it must be one rectangular
 tap wide, with its implant and well right, Metal1 over all of it, a contact in each corner square,
 and no stretch of its centre line longer than the kit's guard-ring pitch limit between two contacts.
 
-Given the placement description, the check also counts rings. Each block's records say how many tap
-rings they draw, and every GDS must hold exactly that many closed loops. A ring the records hold that
-shows up as no tap loop at all counts as one failed ring, and so does a closed loop they do not hold.
+Given the placement description, the check also counts rings. Each block's records say how many ptap
+and ntap rings they draw, and every GDS must hold exactly that many closed loops of each kind. A ring
+the records hold that shows up as no tap loop of its kind counts as one failed ring, and so does a
+sound closed loop they do not hold, so a ring of the wrong kind counts twice.
 
 What this cannot see without the count: a ring cut at every corner is four rectangles, which read as
 body taps. A ring with no pSD at all, or an ntap ring wholly outside NWell, reads as an n+ diode, and
@@ -27,6 +28,7 @@ import klayout.db as db
 
 from viefold import build, kit as kits, tiler
 from viefold.primitives import BuildError
+from viefold.primitives.common import add_rings
 
 # every GDS stream starts with a HEADER record of six bytes
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -289,7 +291,7 @@ class Records:
                 placed = tiler.tile(name, self.blocks[name])
             except BuildError as error:
                 raise CheckError(f"{self.path}: {error}") from None
-            self.counts[name] = sum(placement.record.tap_rings() for placement in placed.placements)
+            self.counts[name] = add_rings(placement.record.tap_rings() for placement in placed.placements)
         return self.counts[name]
 
 
@@ -307,9 +309,12 @@ def plural(number, word):
 
 
 def misses(expected, rings):
-    """Rings of the records not found as any tap loop, plus closed loops beyond the records."""
-    closed = sum(ring.closed for ring in rings)
-    return max(0, expected - len(rings)) + max(0, closed - expected)
+    """Rings of the records with no tap loop of their kind, plus sound closed loops beyond the records."""
+    kinds = set(expected) | {ring.kind for ring in rings}
+    missing = sum(max(0, expected.get(kind, 0) - sum(ring.kind == kind for ring in rings)) for kind in kinds)
+    surplus = sum(max(0, sum(ring.kind == kind and ring.closed and not ring.reasons for ring in rings)
+                      - expected.get(kind, 0)) for kind in kinds)
+    return missing + surplus
 
 
 def check(path, kit, ring_limits, netlist=None, block=None):
@@ -373,12 +378,14 @@ def main(argv=None):
         failed += len(bad)
         if records is not None:
             closed = sum(ring.closed for ring in rings)
-            if closed != expected:
-                print(f"{path}: block {block}: {plural(closed, 'closed ring')} found, "
-                      f"the records hold {expected}")
-            summary += f", closed {closed} of {expected}"
+            for kind in sorted(set(expected) | {ring.kind for ring in rings if ring.closed}):
+                found = sum(ring.closed and ring.kind == kind for ring in rings)
+                if found != expected.get(kind, 0):
+                    print(f"{path}: block {block}: {plural(found, f'closed {kind} ring')} found, "
+                          f"the records hold {expected.get(kind, 0)}")
+            summary += f", closed {closed} of {sum(expected.values())}"
             failed += misses(expected, rings)
-            expected_count += expected
+            expected_count += sum(expected.values())
             closed_count += closed
         print(summary)
 

@@ -74,7 +74,7 @@ class MosCapArray:
         return [self.unit]
 
     def tap_rings(self):
-        return self.rows * self.columns * self.unit.tap_rings()
+        return {kind: self.rows * self.columns * number for kind, number in self.unit.tap_rings().items()}
 
     def nominal(self):
         """Gate capacitance in strong inversion (G 1.2 V above B), from the model's oxide thickness, in F."""

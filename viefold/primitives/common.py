@@ -87,6 +87,15 @@ class Painter:
         self.cell.shapes(index).insert(box)
 
 
+def add_rings(counts):
+    """Sum of tap-ring counts by kind (ptap, ntap)."""
+    total = {}
+    for count in counts:
+        for kind, number in count.items():
+            total[kind] = total.get(kind, 0) + number
+    return {kind: number for kind, number in total.items() if number}
+
+
 class FlatCell:
     """Pins, outline and drawing of a record whose plan is (shapes, pins) with no child cells."""
 
@@ -109,7 +118,7 @@ class FlatCell:
         return cell
 
     def tap_rings(self):
-        return 0
+        return {}
 
 
 class PlacedCell:
@@ -140,5 +149,5 @@ class PlacedCell:
         return cell
 
     def tap_rings(self):
-        """Tap rings drawn, one count for every placement of a child."""
-        return sum(record.tap_rings() for record, _ in self.plan[0])
+        """Tap rings drawn by kind, one count for every placement of a child."""
+        return add_rings(record.tap_rings() for record, _ in self.plan[0])

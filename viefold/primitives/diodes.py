@@ -111,7 +111,7 @@ class GuardRing(FlatCell):
         return []
 
     def tap_rings(self):
-        return 1
+        return {self.kind: 1}
 
     @property
     def band(self):

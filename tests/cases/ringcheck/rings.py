@@ -1,10 +1,10 @@
-"""Blocks that draw no, one and two tap rings, for the ring count."""
+"""Blocks that draw no, one and two ptap rings and one ntap ring, for the ring count."""
 
 KIT = "ihp-sg13g2"
 
 
-def ring(name, net):
-    return {"name": name, "primitive": "GuardRing", "kind": "ptap", "width": 5.0, "height": 3.0, "pitch": 0.5,
+def ring(name, net, kind="ptap"):
+    return {"name": name, "primitive": "GuardRing", "kind": kind, "width": 5.0, "height": 3.0, "pitch": 0.5,
             "nets": {"RING": net}}
 
 
@@ -14,4 +14,5 @@ BLOCKS = {
                         "nets": {"D": "D", "G": "G", "S": "S", "B": "B"}}]]},
     "one": {"kit": KIT, "ports": ["VSS"], "rows": [[ring("ring", "VSS")]]},
     "two": {"kit": KIT, "ports": ["VSS", "SUB"], "rows": [[ring("left", "VSS"), ring("right", "SUB")]]},
+    "ntap": {"kit": KIT, "ports": ["VCC"], "rows": [[ring("ring", "VCC", "ntap")]]},
 }

@@ -30,11 +30,11 @@ The ring check (`python -m viefold.ringcheck FILE.gds ...`) flattens each top ce
 - a corner square holds no contact, or
 - more than 0.54 µm of its centre line runs between two contacts.
 
-It prints each failed ring with its reasons, a count per file and `open_count = N` last. Given the placement description (`--description`, and `--cell` for one block), it also counts the rings that the block's records draw (one a guard ring, two a dpantenna array) and adds to `open_count` every ring that is missing or extra, printing `expected_count` and `closed_count` before it. A file that can't be read (missing, not GDS, no top cell) ends the run with exit status 2 and no figure. `make test` runs it on every GDS in build/gds with `--require-zero` and the description, and the `rings` bench runs it on the emitter's GDS for the guard_rings row. That row waits for the emitter top.
+It prints each failed ring with its reasons, a count per file and `open_count = N` last. Given the placement description (`--description`, and `--cell` for one block), it also counts the ptap and ntap rings that the block's records draw (one a guard ring, one of each kind a dpantenna array) and adds to `open_count` every ring that is missing or extra for its kind, printing `expected_count` and `closed_count` before it. A file that can't be read (missing, not GDS, no top cell) ends the run with exit status 2 and no figure. `make test` runs it on every GDS in build/gds with `--require-zero` and the description, and the `rings` bench runs it on the emitter's GDS for the guard_rings row. That row waits for the emitter top.
 
 The planted fault `ring_contact_open` removes the second contact of the lower side of every ring. With the patch applied to a copy of the project and the views rebuilt there, the check reported 0.815 µm of centre line without a contact in dant_f2, and `signoff run signoff/uwb_emitter.toml` counts the fault as caught.
 
-Without a description the check has three known blind spots, which stay in tests/test_ringcheck.py as listed misses. A ring cut at every corner is four rectangles, which read as body taps. A ptap ring with no pSD at all reads as an n+ diode. At the closest contact pitch one missing contact leaves 0.52 µm, which is inside the limit. With a description the first two are caught by the count, since neither reads as a closed ring. The count does not see a ring of the wrong kind in the right place.
+Without a description the check has three known blind spots, which stay in tests/test_ringcheck.py as listed misses. A ring cut at every corner is four rectangles, which read as body taps. A ptap ring with no pSD at all reads as an n+ diode. At the closest contact pitch one missing contact leaves 0.52 µm, which is inside the limit. With a description the first two are caught by the count, since neither reads as a closed ring. A ring of the wrong kind counts as one missing and one extra. The count does not see a ring of the right kind in the wrong place.
 
 LVS of `ring_bare` fails in `signoff run` with "the schematic holds no device", because a ring alone is wiring only. The row stays pending with a 'tool:' reason, and the ring check and the netlist comparison stand in.
 
