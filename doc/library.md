@@ -48,7 +48,7 @@ Each of these stops the build with exit code 1 and a message that names the bloc
 | structure | `rows = [[]]`, no rows, an unknown key in a block or an entry, no `BLOCKS` |
 | sizes | a string, NaN, an infinite or negative number, fingers given as `True`, a value off the 5 nm grid |
 | limits | L of 0.125 µm (the kit's minimum is 0.13 µm), W of 0.295 µm (a contact needs 0.30 µm), any size past its ceiling below |
-| block names | `"../x"`, a name equal to the cell name of one of its own primitives, two names that differ only in case |
+| block names | `"../x"`, a name equal (in any case) to the cell name of a primitive of any block built with it, two names that differ only in case |
 | the description | a call to `sys.exit`, an interrupt or any other exception while it runs |
 | `--out` | an existing file, or a path below one |
 
