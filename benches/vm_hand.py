@@ -37,22 +37,6 @@ class HandError(ValueError):
 # netcompare's reader joins the fingers and drops ng, which the sweep deck needs, so the two
 # devices are read here, and every line of the cell must be one of them.
 
-def statements(path, text):
-    """(line number, text) of each statement, continuations joined and comments dropped."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("$")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise HandError(f"{path}, line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def device(where, line):
     """Kind and size of one X line of a kit MOS: four nodes, the model, then w, l and ng."""
     tokens = re.sub(r"\s*=\s*", "=", line).split()
@@ -108,7 +92,10 @@ def read_sizes(path=NETLIST, cell=CELL):
         raise HandError(f"{path}: cannot read the reference netlist ({error.strerror})") from None
     except UnicodeDecodeError:
         raise HandError(f"{path}: cannot read the reference netlist (not text)") from None
-    lines = statements(path, text)
+    try:
+        lines = spice.statements(text)
+    except ValueError as error:
+        raise HandError(f"{path}, {error}") from None
     starts = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
     if len(starts) != 1:
         raise HandError(f"{path}: expected one .subckt {cell}, found {len(starts)}")

@@ -347,3 +347,11 @@ def test_fit_points_just_inside_and_past_the_minimum():
     assert (vt, k) == (pytest.approx(0.35, abs=1e-6), pytest.approx(1e-3, rel=1e-6))
     with pytest.raises(ModelError, match=f"3 points between 1 and 100 uA, {prf_model.FIT_MIN_POINTS} needed"):
         prf_model.fit_level(np.delete(drive, 1), np.delete(current, 1))
+
+
+def test_continuation_after_a_comment_fails(tmp_path):
+    path = tmp_path / "vcro.spice"
+    path.write_text(NETLIST.replace("XMN3 N1 N4 VSS VSS sg13_lv_nmos w=1u l=4u ng=1",
+                                    "XMN3 N1 N4 VSS VSS sg13_lv_nmos w=1u l=4u\n* ng\n+ ng=1"))
+    with pytest.raises(ModelError, match=r"vcro.spice, line \d+: '\+' continues no statement"):
+        prf_model.vcro_sizes(path)

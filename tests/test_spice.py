@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from viefold.spice import value
+from viefold.spice import statements, value
 
 
 @pytest.mark.parametrize("text, number", [
@@ -21,3 +21,18 @@ def test_reads_as_ngspice(text, number):
 def test_refuses_what_it_cannot_read(text):
     with pytest.raises(ValueError):
         value(text)
+
+
+def test_statements_join_continuations_and_drop_comments():
+    text = "* title\nR1 a b 1 ; inline\n+ m=1\nX1 a b c d sg13_lv_nmos $ note\n+w=1u\n\nC1 a 0 1f\n"
+    assert statements(text) == [(2, "R1 a b 1 m=1"), (4, "X1 a b c d sg13_lv_nmos w=1u"), (7, "C1 a 0 1f")]
+
+
+def test_dollar_inside_a_name_is_kept():
+    assert statements("R1 a$1 b 1\n") == [(1, "R1 a$1 b 1")]
+
+
+@pytest.mark.parametrize("text, line", [("+ w=1u\n", 1), ("R1 a b 1\n* note\n+ m=2\n", 3), ("R1 a b 1\n\n+ m=2\n", 3)])
+def test_continuation_of_no_statement_is_refused(text, line):
+    with pytest.raises(ValueError, match=f"line {line}: '\\+' continues no statement"):
+        statements(text)

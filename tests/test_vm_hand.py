@@ -308,7 +308,7 @@ def test_size_just_past_the_limits_is_refused(tmp_path, change):
 def test_continuation_with_nothing_to_continue_fails(tmp_path):
     path = tmp_path / "inv_ring_low.spice"
     path.write_text("+ w=1u\n" + NETLIST.read_text())
-    with pytest.raises(vm_hand.HandError, match=re.escape("inv_ring_low.spice, line 1: continuation")):
+    with pytest.raises(vm_hand.HandError, match=re.escape("inv_ring_low.spice, line 1: '+' continues no statement")):
         vm_hand.read_sizes(path)
 
 

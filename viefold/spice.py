@@ -30,3 +30,23 @@ def value(text):
     if not math.isfinite(result):
         raise ValueError(f"{text!r} is not a finite number")
     return result
+
+
+def statements(text):
+    """(line number, text) of each statement of a netlist, '+' lines joined and comments dropped.
+
+    A '+' after a comment or blank line is refused, since ngspice joins it past the comment and
+    KLayout joins it to the comment."""
+    found, joinable = [], False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.split(r";|(?:^|\s)\$", raw, maxsplit=1)[0].strip()
+        if raw.lstrip().startswith("*") or not line:
+            joinable = False
+        elif line.startswith("+"):
+            if not joinable:
+                raise ValueError(f"line {number}: '+' continues no statement")
+            found[-1] = (found[-1][0], f"{found[-1][1]} {line[1:].strip()}".strip())
+        else:
+            found.append((number, line))
+            joinable = True
+    return found

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from viefold.netcompare import NODES, device_kind
-from viefold.spice import value as spice_value
+from viefold.spice import statements, value as spice_value
 
 
 class WireError(Exception):
@@ -23,24 +23,6 @@ def value(text, where=None):
         return spice_value(text)
     except ValueError:
         raise WireError(f"{where + ': ' if where else ''}{text!r} is not a number") from None
-
-
-def statements(path, text):
-    """(line number, text) of each statement, with '+' lines joined to the one they continue."""
-    found, joinable = [], False
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+"):
-            # refused after a comment or blank line, because SPICE readers differ on what it continues
-            if not joinable:
-                raise WireError(f"{path}, line {number}: '+' continues no statement")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:])
-        elif not line or line.startswith("*"):
-            joinable = False
-        else:
-            found.append((number, line))
-            joinable = True
-    return found
 
 
 def read(path, cell):
@@ -59,8 +41,12 @@ def read(path, cell):
     except (OSError, UnicodeDecodeError) as error:
         raise WireError(f"{path}: can't read: {error}") from None
 
+    try:
+        lines = statements(text)
+    except ValueError as error:
+        raise WireError(f"{path}, {error}") from None
     ports, current, resistors, devices = None, None, [], []
-    for number, line in statements(path, text):
+    for number, line in lines:
         where = f"{path}, line {number}"
         words = re.sub(r"\s*=\s*", "=", line).split()
         head = words[0].lower()

@@ -473,22 +473,6 @@ def net(name):
     return name.lower().split("__")[0]
 
 
-def netlist_lines(path, text):
-    """(line number, text) of each statement, continuations joined and comments dropped."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("$")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ModelError(f"{path}, line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def transistor(where, line):
     """Kind, drain, gate, source and (w, l, ng) of a kit MOS line; None for any other device."""
     tokens = re.sub(r"\s*=\s*", "=", line).split()
@@ -541,7 +525,10 @@ def vcro_sizes(path):
         raise ModelError(f"{path}: cannot read the netlist ({error.strerror or error})") from None
     except UnicodeDecodeError:
         raise ModelError(f"{path}: cannot read the netlist (not text)") from None
-    lines = netlist_lines(path, text)
+    try:
+        lines = spice.statements(text)
+    except ValueError as error:
+        raise ModelError(f"{path}, {error}") from None
     starts = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".subckt", "vcro"]]
     if len(starts) != 1:
         raise ModelError(f"{path}: expected one .subckt vcro, found {len(starts)}")
