@@ -289,9 +289,10 @@ part stands in signoff/pending.
      - Five readers parsed SPICE numbers in their own ways. One read ``1um`` as 1e-6 where
        another refused it, and the wire-resistance reader took ``1mil`` as 1e-3.
      - One value reader, viefold/spice.py, reads a number with one scale and one unit as
-       ngspice does and refuses the rest (``2uu``, ``1x``). The clamp hand check reads its
-       netlist through the netlist comparer's KLayout reader. KLayout's own values are not
-       used, since it takes ``1mil`` as 1e-3.
+       ngspice does and refuses the rest (``2uu``, ``1x``), and one statement reader beside
+       it joins lines for the hand checks and the wire-resistance check. The clamp hand
+       check reads its netlist through the netlist comparer's KLayout reader, whose own
+       values are not used, since KLayout takes ``1mil`` as 1e-3.
      - tests/test_spice.py and each reader's tests
    * - LO-9
      - high

@@ -53,7 +53,7 @@ All three pass DRC, LVS and extraction in `signoff run signoff/uwb_emitter.toml`
 
 ## Wire resistance of the wide net
 
-wide_net is extracted with wire resistance (`parasitics = "rc"`). `python -m viefold.wireres` reads the extracted netlist, keeps the resistors whose both ends lie on the port's net, and solves the conductance matrix with the port grounded. It prints the resistance from the port to each NMOS terminal on that net (the bulk node is left out), the largest, least and mean of them, and the resistance to all of them tied together. With `--check` it also runs ngspice on the same resistors, with 1 A into the worst terminal.
+wide_net is extracted with wire resistance (`parasitics = "rc"`). `python -m viefold.wireres` reads the extracted netlist, keeps the resistors whose both ends lie on the port's net, and solves the conductance matrix with the port grounded. It prints the resistance from the port to each NMOS terminal on that net (the bulk node is left out), the largest, least and mean of them, and the resistance to all of them tied together. With `--check` it also runs ngspice on the same resistors, with 1 A into the worst terminal. The reader takes only what Magic writes into an extracted ladder: R and C lines of two nodes and a value, X calls of the kit's devices, `.subckt`, `.ends` and comments. Any other line, a value it cannot read (`2uu`) and a subcircuit without `.ends` stop it with the file and line, and no figure is printed.
 
 | Net | Placement of the riser | Largest (Ω) | Least (Ω) | Mean (Ω) | All tied (Ω) | ngspice, largest (Ω) |
 |---|---|---|---|---|---|---|
