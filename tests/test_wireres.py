@@ -144,7 +144,7 @@ REFUSED = {
 @pytest.mark.parametrize("name", sorted(REFUSED))
 def test_refused_netlist(name, capsys):
     code, lines, error = run(capsys, name)
-    assert code == 2
+    assert code == 1
     assert f"wireres: {CASES / name}.spice" in error and REFUSED[name] in error
     assert lines == []
 
@@ -166,7 +166,7 @@ def test_every_case_file_is_used():
 ])
 def test_bad_arguments_fail(netlist, cell, nets, words, capsys):
     code, lines, error = run(capsys, netlist, *nets, cell=cell)
-    assert code == 2 and words in error
+    assert code == 1 and words in error
     assert lines == []
 
 

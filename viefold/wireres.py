@@ -244,7 +244,7 @@ def main(argv=None):
                 raise WireError(f"{args.netlist}, cell {args.cell}: {error}") from None
     except WireError as error:
         print(f"wireres: {error}", file=sys.stderr)
-        return 2
+        return 1
     print("\n".join(lines))
     return 0
 
