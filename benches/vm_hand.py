@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -39,33 +38,26 @@ class HandError(ValueError):
 
 def device(where, line):
     """Kind and size of one X line of a kit MOS: four nodes, the model, then w, l and ng."""
-    tokens = re.sub(r"\s*=\s*", "=", line).split()
-    names = [token for token in tokens if "=" not in token]
-    if not names or tokens[:len(names)] != names or not names[0].lower().startswith("x") or len(names[0]) < 2:
+    try:
+        names, parameters = spice.call(line)
+    except ValueError as error:
+        raise HandError(f"{where}: {line.split()[0]}: {error}") from None
+    if not names or not names[0].lower().startswith("x") or len(names[0]) < 2:
         raise HandError(f"{where}: can't read '{line}' (only X lines of {' and '.join(MODELS.values())})")
     kinds = [kind for kind, model in MODELS.items() if model == names[-1].lower()]
     if not kinds:
-        raise HandError(f"{where}: {tokens[0]} calls '{names[-1]}', which is not {' or '.join(MODELS.values())}")
+        raise HandError(f"{where}: {names[0]} calls '{names[-1]}', which is not {' or '.join(MODELS.values())}")
     if len(names) != 6:
-        raise HandError(f"{where}: {tokens[0]} has {len(names) - 2} nodes, not drain, gate, source and body")
+        raise HandError(f"{where}: {names[0]} has {len(names) - 2} nodes, not drain, gate, source and body")
 
-    parameters = {}
-    for token in tokens[len(names):]:
-        name, _, text = token.partition("=")
-        if not name or name.lower() in parameters:
-            raise HandError(f"{where}: {tokens[0]}: can't read '{token}'")
-        try:
-            parameters[name.lower()] = spice.value(text)
-        except ValueError as error:
-            raise HandError(f"{where}: {tokens[0]}: {error}") from None
     unknown = sorted(set(parameters) - set(PARAMETERS))
     if unknown:
-        raise HandError(f"{where}: {tokens[0]} has {', '.join(unknown)}, which the sweep deck would drop")
+        raise HandError(f"{where}: {names[0]} has {', '.join(unknown)}, which the sweep deck would drop")
     if "w" not in parameters or "l" not in parameters:
-        raise HandError(f"{where}: {tokens[0]} lacks w or l")
+        raise HandError(f"{where}: {names[0]} lacks w or l")
     size = {"w": parameters["w"], "l": parameters["l"], "ng": parameters.get("ng", 1.0)}
     if not (1e-8 < size["w"] < 1e-3 and 1e-8 < size["l"] < 1e-3) or size["ng"] < 1 or size["ng"] != int(size["ng"]):
-        raise HandError(f"{where}: {tokens[0]} has an impossible size {size}")
+        raise HandError(f"{where}: {names[0]} has an impossible size {size}")
     size["ng"] = int(size["ng"])
     return kinds[0], size
 
@@ -87,24 +79,10 @@ def devices(path, cell, lines):
 
 def read_sizes(path=NETLIST, cell=CELL):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise HandError(f"{path}: cannot read the reference netlist ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise HandError(f"{path}: cannot read the reference netlist (not text)") from None
-    try:
-        lines = spice.statements(text)
+        body = spice.subcircuit(path, cell)
     except ValueError as error:
-        raise HandError(f"{path}, {error}") from None
-    starts = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
-    if len(starts) != 1:
-        raise HandError(f"{path}: expected one .subckt {cell}, found {len(starts)}")
-    body = []
-    for number, line in lines[starts[0] + 1:]:
-        if line.lower().split()[0] == ".ends":
-            return devices(path, cell, body)
-        body.append((number, line))
-    raise HandError(f"{path}: .subckt {cell} has no .ends")
+        raise HandError(str(error)) from None
+    return devices(path, cell, body)
 
 
 def render(sizes, template=TEMPLATE):

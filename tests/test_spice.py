@@ -1,8 +1,9 @@
 import math
+import re
 
 import pytest
 
-from viefold.spice import statements, value
+from viefold.spice import call, statements, subcircuit, value
 
 
 @pytest.mark.parametrize("text, number", [
@@ -36,3 +37,46 @@ def test_dollar_inside_a_name_is_kept():
 def test_continuation_of_no_statement_is_refused(text, line):
     with pytest.raises(ValueError, match=f"line {line}: '\\+' continues no statement"):
         statements(text)
+
+
+def test_call_splits_words_and_parameters():
+    assert call("X1 d g s b sg13_lv_nmos w = 1u l=0.13u NG=2") == (
+        ["X1", "d", "g", "s", "b", "sg13_lv_nmos"], {"w": 1e-6, "l": 0.13e-6, "ng": 2.0})
+
+
+@pytest.mark.parametrize("line, says", [
+    ("X1 d g s b sg13_lv_nmos w=1u b2", "a word after the parameters"),
+    ("X1 d g s b sg13_lv_nmos w=1u W=2u", "can't read 'W=2u'"),
+    ("X1 d g s b sg13_lv_nmos w=2uu", "'2uu' is not a SPICE number"),
+    ("X1 d g s b sg13_lv_nmos w=", "'' is not a SPICE number"),
+])
+def test_call_refuses_what_it_cannot_read(line, says):
+    with pytest.raises(ValueError, match=re.escape(says)):
+        call(line)
+
+
+def test_subcircuit_body_up_to_its_ends(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(".subckt a x\nR1 x 0 1\n.ends\n.subckt b y\nR2 y 0 2\n.ends b\n")
+    assert subcircuit(path, "B") == [(5, "R2 y 0 2")]
+
+
+@pytest.mark.parametrize("text, says", [
+    (".subckt a x\nR1 x 0 1\n", ".subckt a has no .ends"),
+    (".subckt b x\n.ends\n", "expected one .subckt a, found 0"),
+    (".subckt a x\n.ends\n.subckt a y\n.ends\n", "expected one .subckt a, found 2"),
+    (".subckt a x\n* note\n+ R1 x 0 1\n.ends\n", "line 3: '+' continues no statement"),
+])
+def test_subcircuit_refuses_what_it_cannot_find(tmp_path, text, says):
+    path = tmp_path / "one.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=re.escape(says)):
+        subcircuit(path, "a")
+
+
+def test_subcircuit_of_a_missing_or_binary_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read the netlist"):
+        subcircuit(tmp_path / "absent.spice", "a")
+    (tmp_path / "binary.spice").write_bytes(b"\xff\xfe\x00")
+    with pytest.raises(ValueError, match="not text"):
+        subcircuit(tmp_path / "binary.spice", "a")

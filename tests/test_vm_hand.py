@@ -240,7 +240,7 @@ def test_continuation_lines_are_joined(tmp_path):
 
 
 def test_missing_reference_netlist_fails(tmp_path):
-    with pytest.raises(vm_hand.HandError, match="cannot read the reference netlist"):
+    with pytest.raises(vm_hand.HandError, match="inv_ring_low.spice: cannot read the netlist"):
         vm_hand.read_sizes(tmp_path / "inv_ring_low.spice")
 
 
@@ -274,7 +274,7 @@ def test_sizes_with_units_read_as_spice_reads_them():
 @pytest.mark.parametrize("name, words", [
     ("misspelt_model.spice", "misspelt_model.spice, line 3: XMN calls 'sg13_lv_nmoss'"),
     ("garbled_line.spice", "garbled_line.spice, line 3: XMN calls 'VSS'"),
-    ("run_together.spice", "run_together.spice, line 3: can't read"),
+    ("run_together.spice", "run_together.spice, line 3: XMN: can't read"),
     ("other_element.spice", "other_element.spice, line 5: can't read 'C1 Y VSS 1f'"),
     ("three_nodes.spice", "three_nodes.spice, line 3: XMN has 3 nodes"),
 ])

@@ -6,6 +6,7 @@ ngspice ignores any letters after a number; this reader takes only the units bel
 """
 
 import math
+from pathlib import Path
 import re
 
 # scale factors, as in the ngspice manual's section on values; meg and mil before m
@@ -50,3 +51,43 @@ def statements(text):
             found.append((number, line))
             joinable = True
     return found
+
+
+def call(line):
+    """Positional words and name=value parameters of one element line, names in lower case.
+
+    A word after the first parameter, a parameter given twice or a value that is no number is refused."""
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    words = [token for token in tokens if "=" not in token]
+    if tokens[:len(words)] != words:
+        raise ValueError(f"can't read '{line}' (a word after the parameters)")
+    parameters = {}
+    for token in tokens[len(words):]:
+        name, _, text = token.partition("=")
+        if not name or name.lower() in parameters:
+            raise ValueError(f"can't read '{token}'")
+        parameters[name.lower()] = value(text)
+    return words, parameters
+
+
+def subcircuit(path, cell):
+    """Statements inside the one .subckt CELL of the netlist at PATH, up to its .ends."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the netlist ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise ValueError(f"{path}: cannot read the netlist (not text)") from None
+    try:
+        lines = statements(text)
+    except ValueError as error:
+        raise ValueError(f"{path}, {error}") from None
+    starts = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise ValueError(f"{path}: expected one .subckt {cell}, found {len(starts)}")
+    body = []
+    for number, line in lines[starts[0] + 1:]:
+        if line.lower().split()[0] == ".ends":
+            return body
+        body.append((number, line))
+    raise ValueError(f"{path}: .subckt {cell} has no .ends")

@@ -485,8 +485,11 @@ def transistor(where, line):
         except ValueError as error:
             raise ModelError(f"{where}: {tokens[0]}: {error}") from None
         return None
-    names = [token for token in tokens if "=" not in token]
-    if not names or head[0] != "x" or len(tokens[0]) < 2 or tokens[:len(names)] != names:
+    try:
+        names, parameters = spice.call(line)
+    except ValueError as error:
+        raise ModelError(f"{where}: {line.split()[0]}: {error}") from None
+    if not names or head[0] != "x" or len(tokens[0]) < 2:
         raise ModelError(f"{where}: can't read '{line}' (only X calls of kit devices, R and C)")
     model = names[-1].lower()
     if model not in NODES:
@@ -495,15 +498,6 @@ def transistor(where, line):
     if len(names) - 2 != NODES[model]:
         raise ModelError(f"{where}: {tokens[0]} has {len(names) - 2} nodes, {model} takes {NODES[model]}")
 
-    parameters = {}
-    for token in tokens[len(names):]:
-        name, _, text = token.partition("=")
-        if not name or name.lower() in parameters:
-            raise ModelError(f"{where}: {tokens[0]}: can't read '{token}'")
-        try:
-            parameters[name.lower()] = spice.value(text)
-        except ValueError as error:
-            raise ModelError(f"{where}: {tokens[0]}: {error}") from None
     if model not in MODELS:
         return None
     if "w" not in parameters or "l" not in parameters:
@@ -520,22 +514,11 @@ def transistor(where, line):
 def vcro_sizes(path):
     """Width, length and fingers of M0, inverter 3 and inverter 1, with split fingers merged."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read the netlist ({error.strerror or error})") from None
-    except UnicodeDecodeError:
-        raise ModelError(f"{path}: cannot read the netlist (not text)") from None
-    try:
-        lines = spice.statements(text)
+        body = spice.subcircuit(path, "vcro")
     except ValueError as error:
-        raise ModelError(f"{path}, {error}") from None
-    starts = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".subckt", "vcro"]]
-    if len(starts) != 1:
-        raise ModelError(f"{path}: expected one .subckt vcro, found {len(starts)}")
+        raise ModelError(str(error)) from None
     found = {role: [] for role in ROLES}
-    for number, line in lines[starts[0] + 1:]:
-        if line.lower().split()[0] == ".ends":
-            break
+    for number, line in body:
         device = transistor(f"{path}, line {number}", line)
         if device is None:
             continue
@@ -543,8 +526,6 @@ def vcro_sizes(path):
         for role, (role_kind, gate_net, end) in ROLES.items():
             if kind == role_kind and gate == gate_net and end in (drain, source):
                 found[role].append(size)
-    else:
-        raise ModelError(f"{path}: .subckt vcro has no .ends")
 
     sizes = {}
     for role, parts in found.items():
