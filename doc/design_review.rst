@@ -320,8 +320,8 @@ part stands in signoff/pending.
      - Each record states how many ptap and ntap rings it draws, and the ring check, given
        the placement description, counts every missing or extra closed ring of each kind in
        ``open_count``.
-     - tests/test_ringcheck.py and ``make check-rings`` (7 of 7 rings over the 30 GDS).
-       The guard_rings row itself waits for the emitter top
+     - tests/test_ringcheck.py and ``make check-rings`` (7 of 7 rings over the 30 GDS in
+       CI on commit 4ee7063). The guard_rings row itself waits for the emitter top
 
 Later changes to the architecture go through the same review, and their
 failing cases are added to this table.

@@ -14,6 +14,7 @@ CI must end within 60 minutes on two cores (DR-6). The run below was made on a f
 | 2026-12-23 | 30 cells (vcro added), the prf_mc bench with 40 mismatch samples, commit 4a47ae0 | 2 | 7 min 1 s |
 | 2026-12-23 | 30 cells, the prf_mc bench and the tuning bench at seven corners with inverter 2 widened, commit 69d5d93 | 2 | 28 min 19 s |
 | 2026-12-23 | 30 cells (vcro with its VCTRL decap), the tuning and prf_mc benches at a 20 ps cap, the stop bench at three corners, the clamp's step and ramp runs, commit 8e8f193 | 2 | 18 min 39 s |
+| 2026-12-23 | the same benches, with the strict readers, the build's size ceilings (1017 unit tests) and the ring count over every GDS, commit 4ee7063 | 2 | 17 min 19 s |
 
 ## Step and solver
 
