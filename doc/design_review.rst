@@ -113,8 +113,9 @@ part stands in signoff/pending.
      - medium
      - Returning VCCB after a stop holds a 2,000 µm clamp on for 0.7 µs at 0.96 A. Two
        clamps leaking 25 µA at ff 125 °C cost 0.6 pJ per pulse (computed).
-     - VCCB is static and emission stops through VCTRL. Leakage is held at tt and the fast
-       and hot corner is in the energy row.
+     - VCCB is static. VCTRL gives no off state, because the ring can run again above the
+       stop bench's stop_v (note "Ring oscillator"). Leakage is held at tt and the fast and
+       hot corner is in the energy row.
      - clamp_leak at tt, 85.7 nA on the extracted supply_clamp, and clamp_peak, 2.796 V
        at slow_hot. The clamp leaks 17.3 µA at fast_hot. energy at fast_hot (planned)
    * - DR-10
@@ -200,8 +201,8 @@ part stands in signoff/pending.
    * - DR-16
      - high
      - With the well on node 4 the ring chatters at 360 to 440 MHz at ss −40 °C between
-       VCTRL 0.22 and 0.27 V before it stops at 0.30 V, twice the rate the latch is timed
-       for.
+       VCTRL 0.22 and 0.27 V before it falls quiet at 0.30 V, twice the rate the latch is
+       timed for.
      - As DR-15, and the tuning bench holds a case at the stop voltage and just below it
        that fails on any node-3 activity that is not a full cycle.
      - the stop bench on the extracted vcro at tt, slow_cold and fast_hot, with the rows
@@ -241,7 +242,7 @@ part stands in signoff/pending.
      - A stop bench steps VCTRL up to the first point with no pulse for 2 µs and judges
        every point below it as the tuning bench does.
      - tuning_stop and tuning_stop_swing at tt, slow_cold and fast_hot in ``signoff run``.
-       The tt sweep on to the stop outside CI (lowest steady PRF 3.39 MHz)
+       The tt sweep on to its first quiet point outside CI (lowest steady PRF 3.39 MHz)
    * - LO-3
      - low
      - Two runs at one VCTRL, which the deck's phases can make, were resolved by keeping the
@@ -264,9 +265,9 @@ part stands in signoff/pending.
      - the mismatch section of the vcro note
    * - LO-6
      - high
-     - Below the tuning bench's floor the ring loses full swing before it stops. At tt it
+     - Below the tuning bench's floor the ring loses full swing before stop_v. At tt it
        is steady down to 3.39 MHz at 0.440 V, then runs at 12.4 MHz with node 3 peaking at
-       0.89 V, then gives two regenerated edges a cycle, before it stops at 0.505 V. The
+       0.89 V, then gives two regenerated edges a cycle, up to stop_v at 0.505 V. The
        buffer would emit double pulses there. slow_cold and fast_hot show partial points
        too.
      - none yet. The datasheet must keep VCTRL out of that band, and a fix (hysteresis in

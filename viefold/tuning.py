@@ -35,7 +35,7 @@ MONOTONIC = 0.005
 REPEAT = 0.005
 TARGETS_MHZ = (10, 100, 200)
 
-# the stop bench: a point is off when it gives no pulse for this long after the kick
+# stop bench: quiet window after the kick
 STOP_WINDOW = 2e-6
 
 WAVE_COLUMNS = ("time", "v(n3)", "v(xvcro.n4)", "v(n3_regen)", "v(vctrl_dac)")

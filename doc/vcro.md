@@ -33,7 +33,7 @@ The deck's conditions are these:
 | PRF | rising crossings of node 3 at VCCA / 2 over whole periods |
 | Full swing | node 3 above 90 % and below 10 % of VCCA in every measured period, exactly one rising crossing of node 4's mid level per period, and a period spread of 5 % or less. Only a run that meets all three counts |
 | Energy | the integral of the four supplies' power over the measured periods, divided by their number, at the VCTRL that gives 100 MHz (within 1 %) at that corner |
-| Lowest PRF | VCTRL is raised from the 100 MHz setting in steps of 20 mV, then of 5 mV once the PRF is below 40 MHz, until the ring stops, loses full swing, or falls below 5 MHz |
+| Lowest PRF | VCTRL is raised from the 100 MHz setting in steps of 20 mV, then of 5 mV once the PRF is below 40 MHz, until the ring gives too few cycles in its window, loses full swing, or falls below 5 MHz |
 | Mismatch | 20 samples at the 100 MHz setting of that corner, with the kit's mismatch sections and seeds 1 to 20, every device of the ring and its load varying. The figure is the sample sigma over the mean |
 
 The measurement code has short tests in tests/test_vcro_sizing.py, which `make test` runs.
@@ -71,7 +71,7 @@ Each row comes from the first two commands above, at the corner named. Inverter 
 | lean_mim | tt | 350 | 0.299 | 4.76 at 0.429 | 0.734 | 11.3 | 0.282 | 1.86 % |
 | lean_mim | slow_cold | 287 | 0.156 | 4.53 at 0.261 | 0.682 | 8.9 | 0.250 | 2.14 % |
 
-The `cells` ring never reaches 100 MHz, so it has no 100 MHz setting, and the runner stops there without the low-end sweep or the mismatch samples. Every other sweep ended below the 5 MHz floor with node 3 still at full swing, so the lowest PRF in the table is where the sweep stopped and not where the ring stops.
+The `cells` ring never reaches 100 MHz, so it has no 100 MHz setting, and the runner stops there without the low-end sweep or the mismatch samples. Every other sweep ended below the 5 MHz floor with node 3 still at full swing, so the lowest PRF in the table is where the sweep stopped and not the ring's lowest.
 
 The chosen candidate was also run at VCTRL = 0 at all seven corners, by the third command above:
 
@@ -226,7 +226,7 @@ The body effect adds 0.08 V to |Vtp| at VM3, and VM3 − |Vtp| at VM3 puts the m
 | fast_n_slow_p | 0.259 | 106.4 | 98.7 | 1.08 |
 | fast_n_slow_p | 0.306 | 10.0 | 39.9 | 0.25 |
 
-From 0 V down to the 100 MHz setting the model reads 5 % low to 13 % high at every corner, and it is high mostly because its T2 is short. The square law does not reach the low end. At the model's 10 MHz setting the ring still runs at 37 to 42 MHz, because M0 carries subthreshold current past the square law's threshold. The model's stall point is therefore an early bound on where the ring stops, and the 10 MHz setting has to come from the tuning bench's search. tests/test_prf_model.py holds the model within 15 % of the ring at the tt 100 MHz setting (0.309 V, 98.3 MHz simulated, 108.3 MHz predicted). Doubling k gives +46 %, halving it −26 %, and a body effect of the wrong sign +170 % at that point, so all three fail the test.
+From 0 V down to the 100 MHz setting the model reads 5 % low to 13 % high at every corner, and it is high mostly because its T2 is short. The square law does not reach the low end. At the model's 10 MHz setting the ring still runs at 37 to 42 MHz, because M0 carries subthreshold current past the square law's threshold. The model's stall point is therefore an early bound on the stop bench's stop_v, and the 10 MHz setting has to come from the tuning bench's search. tests/test_prf_model.py holds the model within 15 % of the ring at the tt 100 MHz setting (0.309 V, 98.3 MHz simulated, 108.3 MHz predicted). Doubling k gives +46 %, halving it −26 %, and a body effect of the wrong sign +170 % at that point, so all three fail the test.
 
 The model's curve from the same run, in MHz:
 
@@ -264,7 +264,7 @@ The deck first takes an operating point. It ignores the `.ic`, so node 4 sits at
 
 Each VCTRL value is then one transient from the kick. ngspice pauses the run at a predicted time, the deck counts the regenerated rising edges of node 3 so far, and the run resumes until half a period after the ninth edge. The first pause is 9.5 periods of the point before, so every run follows the ring's own period. The deck counts regenerated edges rather than node 3 itself, because node 3 sags back through 90 % of VCCA while M0 charges node 4. A run also ends when its window runs out, which is 20 periods of the point before and never more than 1.4 µs, enough for nine cycles at about 7 MHz.
 
-VCTRL rises from 0 V in steps of 20 mV while the PRF stays at 100 MHz or above. From the last point above 100 MHz it goes on in steps of 5 mV, until a point has fewer than nine edges in its window (the ring has stopped or is too slow) or a steady point falls below 10 MHz. If the ring stops while its lowest PRF is above a tenth of where the 5 mV steps began, the deck also steps back from there in 5 mV until the PRF is ten times the lowest. We end the sweep at 10 MHz because every 5 mV step below it costs more simulated time than the rest of the corner. A ring that runs steadily below 10 MHz therefore has its stop voltage unexamined, and prf_min_mhz reads between about 8 and 10 MHz there, however far down the ring really goes.
+VCTRL rises from 0 V in steps of 20 mV while the PRF stays at 100 MHz or above. From the last point above 100 MHz it goes on in steps of 5 mV, until a point has fewer than nine edges in its window (the ring is quiet or too slow for the window) or a steady point falls below 10 MHz. If the sweep ends at such a point while its lowest PRF is above a tenth of where the 5 mV steps began, the deck also steps back from there in 5 mV until the PRF is ten times the lowest. We end the sweep at 10 MHz because every 5 mV step below it costs more simulated time than the rest of the corner. A ring that runs steadily below 10 MHz therefore has its quiet point unexamined, and prf_min_mhz reads between about 8 and 10 MHz there, however far down the ring really goes.
 
 ### Checks
 
@@ -292,7 +292,7 @@ The post script prints these figures:
 | prf_min_mhz | lowest steady full-swing PRF of the sweep |
 | vctrl_min_v | VCTRL of that point |
 | vctrl_10mhz_v, vctrl_100mhz_v, vctrl_200mhz_v | VCTRL for that PRF, interpolated in log PRF between the two steady points either side |
-| stop_v | the first VCTRL with no full cycle, where the sweep ended at a stop |
+| stop_v | the first VCTRL with no full cycle in its window, where the sweep ended there |
 
 A target outside the steady points gets a line saying that it was not reached, and no figure. The deck also prints `vm3_v`.
 
@@ -335,11 +335,11 @@ Node 4 falls below VM3 by only 1.5 to 4.0 mV per cycle at the lowest point of ea
 
 ### Below the floor at tt
 
-Outside CI the sweep was run on to the stop once at tt, with the floor lowered to 0.3 MHz:
+Outside CI the sweep was run on to its first quiet point once at tt, with the floor lowered to 0.3 MHz:
 
     taskset -c 0 signoff sim signoff/uwb_emitter.toml tuning --corner tt --at floor_hz=0.3e6 --out build/signoff/ext
 
-It took 5 min 29 s on one core. The ring is steady with full swings in 5 mV steps from 9.50 MHz at 0.405 V down to 3.39 MHz at 0.440 V, which is the lowest steady PRF at tt. At 0.445 V it changes mode. It runs at 12.4 MHz, faster than at 0.440 V, with node 3 peaking at only 0.893 V and node 4 at 0.755 V, 20 mV above VM3, so the post script fails the point as a runt and ends the run. At 0.450 V each full cycle carries two regenerated edges, which the buffer would turn into two pulses. The stop bench below finds the stop itself at 0.505 V.
+It took 5 min 29 s on one core. The ring is steady with full swings in 5 mV steps from 9.50 MHz at 0.405 V down to 3.39 MHz at 0.440 V, which is the lowest steady PRF at tt. At 0.445 V it changes mode. It runs at 12.4 MHz, faster than at 0.440 V, with node 3 peaking at only 0.893 V and node 4 at 0.755 V, 20 mV above VM3, so the post script fails the point as a runt and ends the run. At 0.450 V each full cycle carries two regenerated edges, which the buffer would turn into two pulses. The stop bench below finds its first quiet point, stop_v, at 0.505 V.
 
 ### Crossings outside CI
 
@@ -384,16 +384,16 @@ The PRF at VCTRL = 0 follows node 4's capacitance, which is mostly inverter 3's 
 
 ### Stop bench
 
-The `tuning_stop` bench (benches/tuning_stop.sp, judged by `viefold.tuning --stop`) finds where the ring stops. It runs `vcro` with the tuning bench's supplies and load at tt, slow_cold and fast_hot. VCTRL rises from 0 V in steps of 20 mV, and each point is kicked from `.ic v(xvcro.n4)=0` and runs until half a period after its fourth regenerated edge, or for 2 µs. The first point that gives no regenerated edge in 2 µs ends the coarse steps, and the deck goes on in 5 mV steps from the last point that ran. Every point is judged as in the tuning bench. A point whose node 3 runs without full swings, gives runts or has regenerated edges that do not match node 4 is a partial point. The post script fails when no quiet point is found, when the ring runs again above its stop, when the stop lies more than 5 mV above the last point that ran, when the quiet point was held for less than 2 µs, or when two runs at one VCTRL disagree, as in the tuning bench.
+The `tuning_stop` bench (benches/tuning_stop.sp, judged by `viefold.tuning --stop`) finds the first VCTRL at which the kicked ring stays quiet. It runs `vcro` with the tuning bench's supplies and load at tt, slow_cold and fast_hot. VCTRL rises from 0 V in steps of 20 mV, and each point is kicked from `.ic v(xvcro.n4)=0` and runs until half a period after its fourth regenerated edge, or for 2 µs. The first point that gives no regenerated edge in 2 µs ends the coarse steps, and the deck goes on in 5 mV steps from the last point that ran. Every point is judged as in the tuning bench. A point whose node 3 runs without full swings, gives runts or has regenerated edges that do not match node 4 is a partial point. The post script fails when no quiet point is found, when a later point runs again, when the first quiet point lies more than 5 mV above the last point that ran, when the quiet point was held for less than 2 µs, or when two runs at one VCTRL disagree, as in the tuning bench.
 
 | Figure | Row | Meaning |
 |---|---|---|
 | stop_v | tuning_stop, at most 1.0 V | the first VCTRL with no pulse for 2 µs after the kick |
 | below_stop_v | | the last VCTRL that ran, 5 mV below |
-| partial_points | tuning_stop_swing, at most 0 | points below the stop without full swings |
+| partial_points | tuning_stop_swing, at most 0 | points below stop_v without full swings |
 | lowest_partial_v | | the lowest of them |
 
-2 µs is 20 periods of prf_low's 10 MHz, so "stopped" means a PRF below 0.5 MHz. The 1.0 V limit keeps the stop 0.2 V inside the 1.2 V domain from which VCTRL is driven. Both rows are the project's own (Design review of the emitter plan, DR-16).
+2 µs is 20 periods of prf_low's 10 MHz. stop_v is the first VCTRL with no pulse in the 2 µs after the kick, and it is no off state. Above it the ring can run again, irregularly and with runts. This case fails: at fast_hot, with VCTRL held at VCCA and both supplies rising from 0 V in 10 ns with no `.ic`, the ring emits irregular pulses with runts for the whole 2 µs window. M0 is off, its leakage holds node 4 close to VM3, and node 3's own edges, coupled back onto node 4, keep the loop turning. Kicked from node 4 at 0 V at the same VCTRL, the ring gives no edge in the window, but only because node 4 is still creeping up through the off M0 toward VM3. The bench kicks every point, looks through 2 µs and ends 5 mV past its first quiet point, so it never holds VCTRL above stop_v and never starts from power-up. No bench of the project runs this case. The specification asks for no off state, so the circuit and the benches stay as they are. Both rows are the project's own (Design review of the emitter plan, DR-16).
 
 The run below is `taskset -c 2,3 signoff sim signoff/uwb_emitter.toml tuning_stop --corner tt,slow_cold,fast_hot -j 2`, on 2026-12-23 on the extracted `vcro` with its own decap. It took 6 min 1 s on two cores.
 
@@ -403,14 +403,14 @@ The run below is `taskset -c 2,3 signoff sim signoff/uwb_emitter.toml tuning_sto
 | slow_cold | 0.2060 | 0.315 | 5 | 0.260 |
 | fast_hot | 0.6053 | 0.795 | 2 | 0.740 |
 
-tuning_stop is met with 0.2 V to spare at fast_hot. tuning_stop_swing is missed at all three corners and stands in signoff/pending. At tt the partial points are regular, one regenerated edge a cycle at about 3.4 MHz, with node 3 peaking at 0.93 V. Together with the finer sweep under "Below the floor at tt" this shows the ring losing full swing in the last decade before it stops, and briefly running in a faster mode with two regenerated edges a cycle, which the buffer would turn into double pulses. This is the chatter that DR-16 feared, found here with M0's well on VCCA, in a range that the 10 MHz floor of the tuning bench never reaches. The 20 mV coarse steps can step over such a band, so the count of partial points is a lower bound.
+tuning_stop is met with 0.2 V to spare at fast_hot. tuning_stop_swing is missed at all three corners and stands in signoff/pending. At tt the partial points are regular, one regenerated edge a cycle at about 3.4 MHz, with node 3 peaking at 0.93 V. Together with the finer sweep under "Below the floor at tt" this shows the ring losing full swing in the last decade of PRF that the bench sees, and briefly running in a faster mode with two regenerated edges a cycle, which the buffer would turn into double pulses. This is the chatter that DR-16 feared, found here with M0's well on VCCA, in a range that the 10 MHz floor of the tuning bench never reaches. The 20 mV coarse steps can step over such a band, so the count of partial points is a lower bound.
 
-The hand model's stall comes from `taskset -c 0 signoff sim signoff/uwb_emitter.toml m0_dc --corner tt,slow_cold,fast_hot` on the same cell. The ring does not stop 20 mV above it. At that VCTRL it is steady at about 18 MHz at tt (0.380 V gave 18.8 MHz), 16 MHz at slow_cold (16.3 MHz at 0.225 V) and 20 MHz at fast_hot (20.5 MHz at 0.625 V), read off the tuning sweeps above, because M0 keeps conducting below threshold, and the stop lies 109 to 190 mV above the model's stall. So the bench finds the stop by its own steps and does not start from the model.
+The hand model's stall comes from `taskset -c 0 signoff sim signoff/uwb_emitter.toml m0_dc --corner tt,slow_cold,fast_hot` on the same cell. The ring is not quiet 20 mV above it. At that VCTRL it is steady at about 18 MHz at tt (0.380 V gave 18.8 MHz), 16 MHz at slow_cold (16.3 MHz at 0.225 V) and 20 MHz at fast_hot (20.5 MHz at 0.625 V), read off the tuning sweeps above, because M0 keeps conducting below threshold, and stop_v lies 109 to 190 mV above the model's stall. So the bench finds stop_v by its own steps and does not start from the model.
 
 ### Limits of the bench
 
 - The tuning sweep stops below 10 MHz, so it never sees the partial swings below about 3.4 MHz at tt. The stop bench covers that range at three corners only, and in 20 mV steps until its first quiet point.
 - VM3 is the operating point's balance of node 4, not inverter 3's own transfer curve, and node 4 passes it by only a few millivolts at the low end.
-- The deck and the post script each hold the 10 MHz floor, and they must agree. The deck's `floor_hz` is lowered only for runs outside CI, where the sweep ends at a stop or a failed point first.
+- The deck and the post script each hold the 10 MHz floor, and they must agree. The deck's `floor_hz` is lowered only for runs outside CI, where the sweep ends at a quiet or a failed point first.
 - A corner writes 31 to 55 MB of waveforms into its run folder (about 150 MB before the save list was kept).
 - A repeated VCTRL is judged by its two runs agreeing. A coarse point that reads slow only because its window was short would fail the sweep when the fine step runs it again as steady. No run so far has shown this.
