@@ -114,8 +114,8 @@ part stands in signoff/pending.
      - Returning VCCB after a stop holds a 2,000 µm clamp on for 0.7 µs at 0.96 A. Two
        clamps leaking 25 µA at ff 125 °C cost 0.6 pJ per pulse (computed).
      - VCCB is static. VCTRL gives no off state, because the ring can run again above the
-       stop bench's stop_v (note "Ring oscillator"). Leakage is held at tt and the fast and
-       hot corner is in the energy row.
+       stop bench's stop_v (vcro note). Leakage is held at tt and the fast and hot corner is
+       in the energy row.
      - clamp_leak at tt, 85.7 nA on the extracted supply_clamp, and clamp_peak, 2.796 V
        at slow_hot. The clamp leaks 17.3 µA at fast_hot. energy at fast_hot (planned)
    * - DR-10

@@ -292,7 +292,7 @@ The post script prints these figures:
 | prf_min_mhz | lowest steady full-swing PRF of the sweep |
 | vctrl_min_v | VCTRL of that point |
 | vctrl_10mhz_v, vctrl_100mhz_v, vctrl_200mhz_v | VCTRL for that PRF, interpolated in log PRF between the two steady points either side |
-| stop_v | the first VCTRL with no full cycle in its window, where the sweep ended there |
+| stop_v | the first VCTRL with no full cycle in its window, printed only when the sweep ends at such a point |
 
 A target outside the steady points gets a line saying that it was not reached, and no figure. The deck also prints `vm3_v`.
 
@@ -393,7 +393,7 @@ The `tuning_stop` bench (benches/tuning_stop.sp, judged by `viefold.tuning --sto
 | partial_points | tuning_stop_swing, at most 0 | points below stop_v without full swings |
 | lowest_partial_v | | the lowest of them |
 
-2 µs is 20 periods of prf_low's 10 MHz. stop_v is the first VCTRL with no pulse in the 2 µs after the kick, and it is no off state. Above it the ring can run again, irregularly and with runts. This case fails: at fast_hot, with VCTRL held at VCCA and both supplies rising from 0 V in 10 ns with no `.ic`, the ring emits irregular pulses with runts for the whole 2 µs window. M0 is off, its leakage holds node 4 close to VM3, and node 3's own edges, coupled back onto node 4, keep the loop turning. Kicked from node 4 at 0 V at the same VCTRL, the ring gives no edge in the window, but only because node 4 is still creeping up through the off M0 toward VM3. The bench kicks every point, looks through 2 µs and ends 5 mV past its first quiet point, so it never holds VCTRL above stop_v and never starts from power-up. No bench of the project runs this case. The specification asks for no off state, so the circuit and the benches stay as they are. Both rows are the project's own (Design review of the emitter plan, DR-16).
+2 µs is 20 periods of prf_low's 10 MHz. stop_v is the first VCTRL with no pulse in the 2 µs after the kick, and it is no off state. Above it the ring can run again, irregularly and with runts. This case fails: at fast_hot, with VCTRL held at VCCA and both supplies rising from 0 V in 10 ns with no `.ic`, the ring emits irregular pulses with runts for the whole 2 µs window. M0 is off, its leakage holds node 4 close to VM3, and node 3's own edges, coupled back onto node 4, keep the loop turning. Kicked from node 4 at 0 V at the same VCTRL, the ring gives no edge in the window, but only because node 4 is still creeping up through the off M0 toward VM3. Every point starts from the kick, and no point lies more than one 20 mV step above stop_v, so the bench sees neither a power-up nor the ring well above stop_v. No bench of the project runs this case. The specification asks for no off state, so the circuit and the benches stay as they are. Both rows are the project's own (Design review of the emitter plan, DR-16).
 
 The run below is `taskset -c 2,3 signoff sim signoff/uwb_emitter.toml tuning_stop --corner tt,slow_cold,fast_hot -j 2`, on 2026-12-23 on the extracted `vcro` with its own decap. It took 6 min 1 s on two cores.
 
